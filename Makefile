@@ -1,31 +1,43 @@
 # ---------------------------------------------------------------------------
 # Makefile: sizing tables, simulation and sign-off of the channel
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/kosvane.sim.loop/spec/loop/tt
 
-.PHONY: all gmid sim test pytest signoff pending clean
+# Python environment from requirements.txt; signoff's post scripts find it first on PATH
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv gmid sim test pytest signoff pending clean
 
 all: test
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # gm/ID tables of the kit devices
-gmid:
+gmid: venv
 	$(PYTHON) -m kosvane.gmid --out build/gmid
 
 # the loop at typical, with a plot of the output and its envelope
-sim:
+sim: venv
 	$(SIGNOFF) sim signoff/kosvane.toml loop --corner tt
 	$(PYTHON) -m kosvane.plot loop $(SIM_RUN)/loop.txt build/sim/loop_tt.png
 
 # unit tests, then sign-off of every configuration
 test: pytest signoff pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

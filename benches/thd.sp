@@ -1,10 +1,12 @@
 thd: distortion of the regulated output
 * ---------------------------------------------------------------------------
-* thd.sp: channel settled at 40 and 400 nA, 20 whole cycles each
+* thd.sp: channel settled at 400 and 40 nA, 20 whole cycles each
 * ---------------------------------------------------------------------------
+* 400 nA is reached from enable and 40 nA by a downward step, each held
+* 4 ms, so that both THD windows see a regulated output.
 
 * levels in nA
-vlevel level 0 pwl(0 40  4m 40  4.000001m 400  8m 400)
+vlevel level 0 pwl(0 400  4m 400  4.000001m 40  8m 40)
 
 .include fixture.spice
 

@@ -44,7 +44,7 @@ XMRC  ngate  en_b   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * turn to PMOS, matched to XMR0
 XMR1  pgate  ngate  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The standard pfet needs 1.34 V of Vsg here, so the mirror is lvt.
-* lvt diode, Vsg 0.86 V tt and 1.0 V ss_cold, 2 uA
+* lvt diode, 2 uA, Vsg 0.87 V tt and 1.01 V ss_cold (pfet_01v8_lvt, L 4, 1 uA/um)
 XMP0  pgate  pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off clamp, minimum size
 XMPC  pgate  on     vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,7 +60,7 @@ XMP4  ib_err pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.5
 * current density tracks 1/R of res_high_po. Body effect on the K side and
 * moderate inversion give gm R = 0.87 tt, 0.83 ss_cold, 0.92 ff_hot. The
 * current is 2.04 uA tt, 1.45 uA ss_cold, 2.91 uA ff_hot, as 1/(beta R^2).
-* unit W/L 0.5, Vov about 0.27 V at 2 uA
+* unit W/L 0.5, Vov about 0.27 V at 2 uA; gm/ID 10.7 (nfet_01v8, tt, L 4, 1 uA/um)
 XMG1  gn     gn     vss   vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * K = 4, four units
 XMG2  gp     gn     gs    vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,60 +11,71 @@
 * detector_opamp and detector_hold so that the stability bench can break it
 * at the opamp's inverting input.
 
-* bias: 2 uA at ib; 1 uA sets the PMOS tail gate pbias, 50 nA the sink gate nbias
+* ---------------------------------------------------------------- input network
+* The top cell puts a second copy on outn, so both outputs carry one load.
+.subckt detector_input in sense vss
+* Cd, 15 pF: the poly of Rd puts about 0.15 pF at sense, a 1 % loss
+XCd   in    sense sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+* Rd, 8 MOhm: corner 1.3 kHz, 0.2 % loss at 20 kHz, 0.9 % at 10 kHz
+XRd   sense vss   vss   sky130_fd_pr__res_high_po w=0.35 l=8615
+.ends detector_input
+
+* ---------------------------------------------------------------- bias
+* 2 uA at ib; 1 uA sets the PMOS tail gate pbias, 50 nA the sink gate nbias
 .subckt detector_bias vdd vss ib pbias nbias
-XMib   ib    ib    vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode at the ib pin, L 2 for mirror accuracy
-XMpn   pbias ib    vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMib   ib    ib    vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half of the diode: 1 uA
-XMpd   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpn   pbias ib    vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS diode, 1 uA
-XMpc   nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpd   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * narrow and long: about 50 nA (L 19: the model bins end at 20)
-XMnd   nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMpc   nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak inversion diode for the droop sink, W/L 300 times XMd's
+XMnd   nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
 .ends detector_bias
 
-* opamp: out rises with inp - inn; inp on the mirror's diode side
-.subckt detector_opamp vdd vss inp inn pbias out
+* ---------------------------------------------------------------- opamp
+* out rises with inp - inn; inp on the mirror's diode side.
 * The pair's area sets the channel's amplitude spread (1.2 mV sigma of offset
 * against 4.4 mV at W 4 L 1). Its tail follows sense, so its effective input
 * capacitance is about 0.08 pF (Cd/Cin about 180). For the same input, hold
 * is 1.2 % lower than at W 4 L 1 (0.5 % of it at the divider, the rest at the
 * peak); the loop makes it up in amplitude.
-XMt   tail  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt detector_opamp vdd vss inp inn pbias out
 * tail 1.4 uA (twice the diode's W, less its lower Vsd)
+XMt   tail  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 48 um2 for 1.2 mV pair offset; short, since longer pairs of that area lose more at the peak;
+* gm/ID 17.7 (pfet_01v8, tt, L 1, 0.015 uA/um)
 XM1   d1    inp   tail vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* 48 um2 for 1.2 mV pair offset; short, since longer pairs of that area lose more at the peak
-XM2   out   inn   tail vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * matched to XM1
-XM3   d1    d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2   out   inn   tail vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * lvt load: its Vgs at 0.7 uA is near the follower's gate while charging; 256 um2 for 0.5 mV
-XM4   out   d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3   d1    d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * matched to XM3
+XM4   out   d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends detector_opamp
 
+* ---------------------------------------------------------------- hold
 * follower, hold capacitor, droop sink and reset
 .subckt detector_hold vdd vss gate hold nbias reset
-XMf   vdd   gate  hold vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * follower: Vgs at its 10 nA charging current close to the load diode's
-XCh   hold  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XMf   vdd   gate  hold vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * CH, 9.8 pF
-XMd   hold  nbias vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCh   hold  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * droop sink, 0.23 nA at 75 mV: tau_h about 3.3 ms on CH
-XMr   hold  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd   hold  nbias vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * reset switch, L 1 for low leakage
-XMgr  gate  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMr   hold  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds the follower off during reset, so hold cannot charge at release
+XMgr  gate  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends detector_hold
 
+* ---------------------------------------------------------------- detector
 .subckt detector vdd vss in ib reset hold
-* Cd, 15 pF: the poly of Rd puts about 0.15 pF at sense, a 1 % loss
-XCd   in    sense sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
-* Rd, 8 MOhm: corner 1.3 kHz, 0.2 % loss at 20 kHz, 0.9 % at 10 kHz
-XRd   sense vss   vss   sky130_fd_pr__res_high_po w=0.35 l=8615
-XMsr  sense reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xinput in sense vss detector_input
 * Cd charges to the running outp level during reset
+XMsr  sense reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xbias vdd vss ib pbias nbias detector_bias
 Xop   vdd vss sense hold pbias gate detector_opamp
 Xhold vdd vss gate hold nbias reset detector_hold

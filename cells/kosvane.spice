@@ -19,8 +19,8 @@ xdetector vdd vss outp ib_det reset hold                                       d
 xerramp   vdd vss vset hold ib_err reset ictrl                                 erramp
 xpwl      vdd vss ictrl ib_pwl ipwl                                            pwl_exp
 
-* Cd of the detector loads outp; its copy on outn keeps the two sides equal.
-xcbalance outn vss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+* copy of the detector's input network, so outn carries the load of outp
+xbalance  outn balance vss                                                     detector_input
 
 * wire loads
 cw_vcm      vcm      vss 50f

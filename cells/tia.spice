@@ -7,21 +7,22 @@
 
 * bias diode, 2 uA unit, L 2 for matching
 XMB   ib   ib   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail 8 uA, four units
+* tail 8 uA, four units, Vgs 0.68 V (nfet_01v8, tt, L 2, 1 uA/um)
 XMT1  tail ib   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2  tail ib   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3  tail ib   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT4  tail ib   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* lvt for tail headroom at ss_cold, gm/ID 20 at 4 uA (80 uS)
+* lvt for tail headroom at ss_cold; gm/ID 19.7 at 4 uA, 80 uS
+* (nfet_01v8_lvt, tt, L 1, 0.5 uA/um; 22.5 at ss_cold)
 XMI1  mir  inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMI2  stg1 inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * mirror load
 * The standard pfet needs 1.2 V of Vsg here and put the pair in triode at
 * ss_cold, so the load and second stage are lvt.
-* 4 uA each, Vsg 0.58 V tt, 0.77 V ss_cold
+* 4 uA each, Vsg 0.57 V tt, 0.76 V ss_cold (pfet_01v8_lvt, L 1, 0.5 uA/um)
 XML1  mir  mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML2  stg1 mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -24,68 +24,68 @@
 .subckt vga vdd vss inp inn ipwl ib outp outn
 
 * bias input, 2 uA
-XMnb   ib   ib   vss  vss sky130_fd_pr__nfet_01v8 w=64 l=9 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * ib diode, unit of the tail ratio; W/L and L as tails
+XMnb   ib   ib   vss  vss sky130_fd_pr__nfet_01v8 w=64 l=9 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * tails, 12.5 uA each (matched pair, common centroid)
+* 6.25 x ib; W/L 44 for weak inversion, L 9: gds/Id 0.1 /V at 0.2 V
 XMta   sa   ib   vss  vss sky130_fd_pr__nfet_01v8 w=400 l=9 ad=116 as=116 pd=800.6 ps=800.6
-* 6.25 x ib; W/L 44 for weak inversion, L 9: gds/Id 0.1 /V at 0.2 V
+* matched to XMta
 XMtb   sb   ib   vss  vss sky130_fd_pr__nfet_01v8 w=400 l=9 ad=116 as=116 pd=800.6 ps=800.6
-* 6.25 x ib; W/L 44 for weak inversion, L 9: gds/Id 0.1 /V at 0.2 V
 
 * quad
+* Vgs - Vth 0.30 V (tt), 0.20 (ss_cold) for HD3; 210 um2 for offset
 XM1    outp inp  sa   vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=20 ad=3.045 as=3.045 pd=21.58 ps=21.58
-* Vgs - Vth 0.30 V (tt), 0.20 (ss_cold) for HD3; 210 um2 for offset
+* matched to XM1
 XM2    outn inn  sa   vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=20 ad=3.045 as=3.045 pd=21.58 ps=21.58
-* Vgs - Vth 0.30 V (tt), 0.20 (ss_cold) for HD3; 210 um2 for offset
+* matched to XM1
 XM3    outp inn  sb   vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=20 ad=3.045 as=3.045 pd=21.58 ps=21.58
-* Vgs - Vth 0.30 V (tt), 0.20 (ss_cold) for HD3; 210 um2 for offset
+* matched to XM1
 XM4    outn inp  sb   vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=20 ad=3.045 as=3.045 pd=21.58 ps=21.58
-* Vgs - Vth 0.30 V (tt), 0.20 (ss_cold) for HD3; 210 um2 for offset
 
 * loads
+* about 300 kOhm, sets the gain
 XRlp   vdd  outp vss  sky130_fd_pr__res_high_po w=0.35 l=320
-* about 300 kOhm, sets the gain
+* matched to XRlp
 XRln   vdd  outn vss  sky130_fd_pr__res_high_po w=0.35 l=320
-* about 300 kOhm, sets the gain
 
 * bleed sources
-XMnbb  pbb  ib   vss  vss sky130_fd_pr__nfet_01v8 w=64 l=9 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * 2 uA leg for the bleed and common-gate bias
-XMpbb  pbb  pbb  vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnbb  pbb  ib   vss  vss sky130_fd_pr__nfet_01v8 w=64 l=9 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * bleed bias diode
+XMpbb  pbb  pbb  vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 5.9 x 2 uA; R_L keeps about 1.3 uA, 0.4 V drop
 XMbp   outp pcm  vdd  vdd sky130_fd_pr__pfet_01v8 w=47.4 l=3 ad=13.746 as=13.746 pd=95.38 ps=95.38
-* 5.9 x 2 uA; R_L keeps about 1.3 uA, 0.4 V drop
+* matched to XMbp
 XMbn   outn pcm  vdd  vdd sky130_fd_pr__pfet_01v8 w=47.4 l=3 ad=13.746 as=13.746 pd=95.38 ps=95.38
-* 5.9 x 2 uA; R_L keeps about 1.3 uA, 0.4 V drop
 
 * output common-mode feedback
-Xcsp   outp pcm  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 2 pF, three times the bleed gates; output pole near 300 kHz
-Xcsn   outn pcm  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xcsp   outp pcm  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 2 pF, matched to Xcsp
-XRcm   pbb  pcm  vss  sky130_fd_pr__res_high_po w=0.35 l=2000
+Xcsn   outn pcm  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * about 1.9 MOhm: high-pass corner near 15 kHz with the 5.5 pF at pcm
+XRcm   pbb  pcm  vss  sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * gain control input
-XMpd   ipwl ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ipwl diode; lvt keeps the pin at vdd - 0.5 to 0.9 V
-XMpc   cgs  ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpd   ipwl ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * copy for pair B
-XMpg   sb   pbb  cgs  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpc   cgs  ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * common gate, wide for low Vsg; its gate shares the standard-Vt bleed bias,
 * which sits about 0.4 V below the lvt copy's gate, so Mpc stays saturated
+XMpg   sb   pbb  cgs  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output DC compensation
-XMpn   nsk  ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * copy for the output sinks
+XMpn   nsk  ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sink diode half; L 6 for ratio against 1.4 V drain
 XMnn1  nsk  nsk  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink diode half; L 6 for ratio against 1.4 V drain
+* second half of the sink diode
 XMnn2  nsk  nsk  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink diode half; L 6 for ratio against 1.4 V drain
+* ipwl / 2
 XMhp   outp nsk  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ipwl / 2
+* matched to XMhp
 XMhn   outn nsk  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ipwl / 2
 
 .ends vga

@@ -243,6 +243,7 @@ def _thd_figures(folder, name, levels, frequency):
         stop = _level(runs, wanted)[1]
         start = stop - THD_CYCLES / frequency
         figures[f"thd_{wanted}_dbc"] = thd_dbc(data["t"], data["vout"], frequency, start, THD_CYCLES)
+        figures[f"amp_{wanted}_mv"] = amplitude(data["t"], data["vout"], frequency, start, stop) * 1e3
     return figures
 
 
