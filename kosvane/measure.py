@@ -23,6 +23,8 @@ WINDOW_CYCLES = 10
 THD_CYCLES = 20
 RIPPLE_WINDOW = 1e-3
 STEP_DB_MAX = 2.5
+FINAL_DRIFT = 0.01
+REGULATED_BAND = (0.135, 0.165)
 
 
 class MeasureError(ValueError):
@@ -255,13 +257,38 @@ def bench_thd_mismatch(folder, frequency):
     return _thd_figures(folder, "thd_mismatch.txt", (400,), frequency)
 
 
+def _is_level(level, wanted):
+    return abs(level - wanted) <= 0.01 * wanted + 1e-6
+
+
+def _settling_from(data, frequency, start, stop):
+    """Settling time from start to the last exit from the band about the final amplitude."""
+    centres, values = cycle_amplitudes(data["t"], data["vout"], frequency, start, stop)
+    if len(values) < 2 * WINDOW_CYCLES:
+        raise MeasureError(f"{len(values)} cycles after {start:.6g} s, too few to settle")
+    final = float(np.mean(values[-WINDOW_CYCLES:]))
+    before = float(np.mean(values[-2 * WINDOW_CYCLES:-WINDOW_CYCLES]))
+    if abs(final - before) > FINAL_DRIFT * abs(final):
+        raise MeasureError(f"the envelope still moves at {stop:.6g} s "
+                           f"({before * 1e3:.4g} then {final * 1e3:.4g} mV)")
+    return settling_time(centres, values, start, final), final
+
+
+def _regulated(final, what):
+    """A recovery is timed only to a regulated output; a flat envelope at the gain floor is none."""
+    low, high = REGULATED_BAND
+    if not low <= final <= high:
+        raise MeasureError(f"{what}: the output ends at {final * 1e3:.4g} mV, "
+                           f"outside the regulated band {low * 1e3:g} to {high * 1e3:g} mV")
+    return final
+
+
 def _step_settling(data, runs, frequency, old, new):
     for index in range(1, len(runs)):
-        if abs(runs[index - 1][2] - old) < 0.01 * old and abs(runs[index][2] - new) < 0.01 * new:
-            step, stop = runs[index][0], runs[index][1]
-            centres, values = cycle_amplitudes(data["t"], data["vout"], frequency, step, stop)
-            final = float(np.mean(values[-WINDOW_CYCLES:]))
-            return settling_time(centres, values, step, final)
+        if _is_level(runs[index - 1][2], old) and _is_level(runs[index][2], new):
+            settled, final = _settling_from(data, frequency, runs[index][0], runs[index][1])
+            _regulated(final, f"step from {old:g} to {new:g} nA")
+            return settled
     raise MeasureError(f"no step from {old:g} to {new:g} nA in the run")
 
 
@@ -271,6 +298,37 @@ def bench_settle(folder, frequency):
     high = _step_settling(data, runs, frequency, 400, 200)
     low = _step_settling(data, runs, frequency, 80, 40)
     return {"t_high_ms": high * 1e3, "t_low_ms": low * 1e3, "ratio": ratio(high, low)}
+
+
+def bench_recovery_ramp(folder, frequency):
+    data = read_wrdata(folder / "recovery_ramp.txt", ["vout", "level", "supply"])
+    supply = data["supply"]
+    final = supply[-1]
+    if final <= 0 or supply[0] > 0.5 * final:
+        raise MeasureError("no supply ramp in the run")
+    ramp_end = float(data["t"][np.argmax(supply >= final - 1e-3)])
+    settled, amplitude_end = _settling_from(data, frequency, ramp_end, data["t"][-1])
+    _regulated(amplitude_end, "supply ramp")
+    return {"t_ramp_ms": settled * 1e3}
+
+
+def bench_recovery_input(folder, frequency):
+    data = read_wrdata(folder / "recovery_input.txt", ["vout", "level"])
+    runs = segments(data["t"], data["level"])
+    return {"t_no_input_ms": _step_settling(data, runs, frequency, 0, 40) * 1e3}
+
+
+def bench_recovery_up20(folder, frequency):
+    data = read_wrdata(folder / "recovery_up20.txt", ["vout", "level"])
+    runs = segments(data["t"], data["level"])
+    return {"t_up20_ms": _step_settling(data, runs, frequency, 40, 400) * 1e3}
+
+
+def bench_recovery_up6(folder, frequency):
+    data = read_wrdata(folder / "recovery_up6.txt", ["vout", "level"])
+    runs = segments(data["t"], data["level"])
+    return {"t_up_high_ms": _step_settling(data, runs, frequency, 200, 400) * 1e3,
+            "t_up_low_ms": _step_settling(data, runs, frequency, 40, 80) * 1e3}
 
 
 def bench_mismatch(folder, frequency):
@@ -322,6 +380,10 @@ BENCHES = {
     "mismatch": bench_mismatch,
     "loop_stability": bench_loop_stability,
     "drift": bench_drift,
+    "recovery_ramp": bench_recovery_ramp,
+    "recovery_input": bench_recovery_input,
+    "recovery_up20": bench_recovery_up20,
+    "recovery_up6": bench_recovery_up6,
 }
 
 

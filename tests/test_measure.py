@@ -182,3 +182,81 @@ def test_loop_bench_without_reference_level_fails():
     folder = WRITTEN / "loop_no_reference"
     loop_case(folder, [(40, 0.15), (400, 0.15)], {40: 1e-4, 400: 1e-4})
     assert measure.main(["loop", "--dir", str(folder)]) == 1
+
+
+# ---------------------------------------------------------------- recovery benches
+def envelope_case(levels, envelope, points=100):
+    """A tone whose amplitude follows envelope(time), with the drive level of each span."""
+    stop = levels[-1][0]
+    time = np.arange(int(round(stop / PERIOD * points))) * PERIOD / points
+    level = np.zeros_like(time)
+    for end, value in reversed(levels):
+        level[time < end] = value
+    return time, level, envelope(time) * np.sin(2 * np.pi * FREQUENCY * time)
+
+
+def step_envelope(step, settle):
+    """0.3 before the step, then 0.15 after a linear recovery of settle seconds from 0.05."""
+    def envelope(time):
+        recovered = np.clip((time - step) / settle, 0, 1)
+        return np.where(time < step, 0.3, 0.05 + 0.10 * recovered)
+    return envelope
+
+
+def test_recovery_up20_time():
+    time, level, value = envelope_case([(2e-3, 40), (6e-3, 400)], step_envelope(2e-3, 1e-3))
+    folder = WRITTEN / "recovery_up20"
+    write_wrdata(folder / "recovery_up20.txt", time, [value, level])
+    figures = measure.bench_recovery_up20(folder, FREQUENCY)
+    # the band's lower edge, 0.135, is passed 0.85 of the way through the recovery
+    assert figures["t_up20_ms"] == pytest.approx(0.85, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.5e-3, 1.5e-3), (1.5e-3, 0.5e-3)])
+def test_recovery_up6_times_in_both_orders(first, second):
+    def envelope(time):
+        return np.where(time < 5e-3, step_envelope(2e-3, first)(time), step_envelope(7e-3, second)(time))
+    time, level, value = envelope_case([(2e-3, 200), (5e-3, 400), (7e-3, 40), (11e-3, 80)], envelope)
+    folder = WRITTEN / f"recovery_up6_{first:g}"
+    write_wrdata(folder / "recovery_up6.txt", time, [value, level])
+    figures = measure.bench_recovery_up6(folder, FREQUENCY)
+    assert figures["t_up_high_ms"] == pytest.approx(0.85 * first * 1e3, abs=0.05)
+    assert figures["t_up_low_ms"] == pytest.approx(0.85 * second * 1e3, abs=0.05)
+
+
+def test_recovery_input_from_zero():
+    time, level, value = envelope_case([(2e-3, 0), (6e-3, 40)], step_envelope(2e-3, 2e-3))
+    folder = WRITTEN / "recovery_input"
+    write_wrdata(folder / "recovery_input.txt", time, [value, level])
+    assert measure.bench_recovery_input(folder, FREQUENCY)["t_no_input_ms"] == pytest.approx(1.7, abs=0.05)
+
+
+def test_recovery_ramp_from_ramp_end():
+    time, level, value = envelope_case([(6e-3, 120)], step_envelope(1e-3, 1e-3))
+    supply = np.clip(time / 1e-3, 0, 1) * 1.8
+    folder = WRITTEN / "recovery_ramp"
+    write_wrdata(folder / "recovery_ramp.txt", time, [value, level, supply])
+    assert measure.bench_recovery_ramp(folder, FREQUENCY)["t_ramp_ms"] == pytest.approx(0.85, abs=0.05)
+
+
+def test_recovery_ramp_without_ramp_fails():
+    time, level, value = envelope_case([(6e-3, 120)], step_envelope(1e-3, 1e-3))
+    folder = WRITTEN / "recovery_no_ramp"
+    write_wrdata(folder / "recovery_ramp.txt", time, [value, level, np.full_like(time, 1.8)])
+    assert measure.main(["recovery_ramp", "--dir", str(folder)]) == 1
+
+
+def test_recovery_unsettled_at_the_end_fails():
+    time, level, value = envelope_case([(2e-3, 40), (4e-3, 400)], step_envelope(2e-3, 3e-3))
+    folder = WRITTEN / "recovery_unsettled"
+    write_wrdata(folder / "recovery_up20.txt", time, [value, level])
+    assert measure.main(["recovery_up20", "--dir", str(folder)]) == 1
+
+
+def test_recovery_parked_at_the_gain_floor_fails():
+    def envelope(time):
+        return np.where(time < 2e-3, 0.15, 0.048)
+    time, level, value = envelope_case([(2e-3, 40), (6e-3, 400)], envelope)
+    folder = WRITTEN / "recovery_floor"
+    write_wrdata(folder / "recovery_up20.txt", time, [value, level])
+    assert measure.main(["recovery_up20", "--dir", str(folder)]) == 1
