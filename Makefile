@@ -2,6 +2,7 @@
 # Makefile: sizing tables, simulation and sign-off of the channel
 # ---------------------------------------------------------------------------
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/kosvane.sim.loop/spec/loop/tt
 
@@ -10,7 +11,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gmid sim test pytest signoff pending clean
+.PHONY: all venv gmid layout sim test pytest signoff pending clean
 
 all: test
 
@@ -26,18 +27,23 @@ $(VENV)/installed: requirements.txt
 gmid: venv
 	$(PYTHON) -m kosvane.gmid --out build/gmid
 
+# pwl_exp drawn in gdstk; its picture is drawn by KLayout
+layout: venv
+	$(PYTHON) layout/pwl_exp.py build/gds/pwl_exp.gds
+	$(KLAYOUT) -zz -rd gds=build/gds/pwl_exp.gds -rd png=doc/pwl_exp_layout.png -r layout/picture.py
+
 # the loop at typical, with a plot of the output and its envelope
-sim: venv
+sim: layout venv
 	$(SIGNOFF) sim signoff/kosvane.toml loop --corner tt
 	$(PYTHON) -m kosvane.plot loop $(SIM_RUN)/loop.txt build/sim/loop_tt.png
 
 # unit tests, then sign-off of every configuration
-test: pytest signoff pending
+test: layout pytest signoff pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -47,6 +53,41 @@ signoff: venv
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- long corner runs
+# Outside CI. Each target runs every case, writes its table under build/ and
+# fails if a run or a figure failed. CORES bounds the ngspice runs at once.
+CORES          ?= 4
+CORNERS_CONFIG := benches/corners/corners.toml
+CORNERS_SIM     = $(SIGNOFF) sim $(CORNERS_CONFIG)
+CROSSINGS      := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+CROSSING_BENCH := tia_stability detector_stability pwl_law vga_law startup loop thd
+TIMED          := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
+
+.PHONY: corners-top mismatch-corners erramp-range crossings
+
+# fixture and top cell with meters on ictrl and ipwl, and the commit run
+corners-top: venv
+	$(PYTHON) -m kosvane.corners top build/corners_top
+
+# 30 mismatch samples at 400 and 40 nA, at ss_cold and ff_hot
+mismatch-corners: corners-top
+	@status=0; \
+	$(TIMED) $(CORNERS_SIM) thd --corner ss_cold,ff_hot --samples 30 --out build/corners_mismatch -j $(CORES) || status=1; \
+	$(PYTHON) -m kosvane.corners mismatch build/corners_mismatch || status=1; exit $$status
+
+# V(CL), ictrl and ipwl settled at 400 and 40 nA, at ss_cold and ff_hot
+erramp-range: corners-top
+	@status=0; \
+	$(TIMED) $(CORNERS_SIM) thd --corner ss_cold,ff_hot --out build/corners_erramp -j $(CORES) || status=1; \
+	$(PYTHON) -m kosvane.corners erramp build/corners_erramp || status=1; exit $$status
+
+# each block's shortest bench and the channel at the crossing corners
+crossings: corners-top
+	@status=0; \
+	$(TIMED) $(CORNERS_SIM) $(CROSSING_BENCH) --corner $(CROSSINGS) \
+	  --out build/corners_crossings -j $(CORES) || status=1; \
+	$(PYTHON) -m kosvane.corners crossings build/corners_crossings || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@
 * ---------------------------------------------------------------------------
 * Wire loads are estimates of 0.1 fF per um of routing: 200 um between
 * neighbouring blocks (20 fF) and 500 um for the bias and enable nets (50 fF).
+* pwl_exp is simulated extracted; its netlist carries the wiring of ictrl,
+* ipwl and ib_pwl (39, 28 and 22 fF), so those nets have no estimate here.
 
 .subckt kosvane vdd vss iin ibias vset en outp outn
 
@@ -26,7 +28,6 @@ xbalance  outn balance vss                                                     d
 cw_vcm      vcm      vss 50f
 cw_reset    reset    vss 50f
 cw_ib_tia   ib_tia   vss 50f
-cw_ib_pwl   ib_pwl   vss 50f
 cw_ib_det   ib_det   vss 50f
 cw_ib_err   ib_err   vss 50f
 cw_igm_vga  igm_vga  vss 50f
@@ -35,8 +36,6 @@ cw_tia_out  tia_out  vss 20f
 cw_vga_outp vga_outp vss 20f
 cw_vga_outn vga_outn vss 20f
 cw_hold     hold     vss 20f
-cw_ictrl    ictrl    vss 20f
-cw_ipwl     ipwl     vss 20f
 cw_outp     outp     vss 20f
 cw_outn     outn     vss 20f
 
