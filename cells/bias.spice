@@ -94,8 +94,10 @@ XMS3  kick   en_b   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMS0  gp     kick   gn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- vcm
-* 5/9 of vdd, left on while disabled so vcm is ready at enable
-* nine 200 kOhm units for ratio matching, 1 uA
+* 3/5 of vdd, left on while disabled so vcm is ready at enable. At 5/9 the
+* VGA tails sat at 0.14 V at ff, 1.71 V, 105 C, the edge of saturation in
+* weak inversion, and thd_400 read -30.4 dBc.
+* ten 200 kOhm units for ratio matching, 0.9 uA
 XRV1  vdd    vcm1   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV2  vcm1   vcm2   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV3  vcm2   vcm3   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
@@ -104,8 +106,9 @@ XRV5  vcm    vcm5   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV6  vcm5   vcm6   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV7  vcm6   vcm7   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV8  vcm7   vcm8   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-XRV9  vcm8   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-* 3 pF bypass, 1.3 us with the 444 kOhm source
+XRV9  vcm8   vcm9   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+XRV10 vcm9   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+* 3 pF bypass, 1.4 us with the 480 kOhm source
 XCV   vcm    vss    sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
 .ends bias
