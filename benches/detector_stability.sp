@@ -6,16 +6,18 @@ detector_stability: detector peak loop broken at the opamp's inverting input
 * near 75 mV and the follower carrying the droop sink's current, the
 * tracking operating point. The loop is broken for ac at the opamp's
 * inverting input, a gate: Lbreak closes it at dc, Cinject injects the test
-* signal, and the loop gain is -v(hold)/v(fb).
+* signal, and the loop gain is -v(hold)/v(fb). vset is at 75 mV, so the
+* release stays off and loads hold as in regulation.
 .include ../cells/detector.spice
 
 Vdd   vdd 0 {vdd}
 Ib    vdd ib 2u
 Ven   reset 0 0
 Vsense sense 0 0.075
+Vset  vset 0 0.075
 Xbias vdd 0 ib pbias nbias detector_bias
 Xop   vdd 0 sense fb pbias gate detector_opamp
-Xhold vdd 0 gate hold nbias reset detector_hold
+Xhold vdd 0 gate hold vset pbias nbias reset detector_hold
 Lbreak hold fb 1e12
 Cinject fb inject 1
 Vinject inject 0 dc 0 ac 1

@@ -21,7 +21,8 @@ rcm   ref  vcm  10k
 * reaches the gates attenuated alike on both sides, which leaves the ratio of
 * the outputs, the figure, as in the channel.
 vrst  reset 0   {vdd}
-vhold release 0  0
+vdrst detector_reset 0 0
+vset  vset 0  75m
 
 * differential drive about the VGA output level, through the VGA loads
 vinp  dp   0    dc 1.4 ac 0.5
@@ -36,7 +37,7 @@ cop   outp 0    2p
 con   outn 0    2p
 cwp   outp 0    20f
 cwn   outn 0    20f
-Xdet  vdd  0    outp ibd release hold detector
+Xdet  vdd  0    outp ibd detector_reset hold vset detector
 Xbal  outn balance 0 detector_input
 
 .control

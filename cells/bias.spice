@@ -13,17 +13,19 @@ XIE2P on     en_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XIE2N on     en_b   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- reset
-* reset stays high while en is low and for about 45 us after en rises, so the
-* coupling capacitors of outamp and the detector charge to the DC levels that
-* the running blocks set before their high-impedance nodes are released. A
-* kick of those nodes at enable would otherwise decay only through the
-* pseudo-resistors, over seconds.
+* reset stays high while en is low, while vdd is below its trip or still
+* rising fast, and for about 45 us after all three, so the coupling capacitors of outamp and the detector
+* charge to the DC levels that the running blocks set before their
+* high-impedance nodes are released. A kick of those nodes at enable would
+* otherwise decay only through the pseudo-resistors, over seconds.
 * about 80 nA from the ibias mirror, off while disabled
 XMD1  delay  pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4 pF, 45 us to the trip point
 XCD   delay  vss    sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 * discharge while disabled, minimum size
 XMD2  delay  en_b   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds delay at vss while vdd is below its trip; L 1 keeps its leakage far below 80 nA
+XMD3  delay  delay_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * slow input ramp, so long devices keep the crowbar current small
 XID1P rstx   delay  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XID1N rstx   delay  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -32,6 +34,59 @@ XID2P rsty   rstx   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XID2N rsty   rstx   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XID3P reset  rsty   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XID3N reset  rsty   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- supply good
+* vdd is good once the tap, at 2/3 of vdd, drives XMT past the current of
+* its 1.6 MOhm pull-up, about 0.45 uA. A long narrow device at that current
+* sits near its zero-temperature-coefficient point (Vgs 0.84 to 0.93 V over
+* process and -40 to 105 C, against 0.44 to 0.61 V in weak inversion), so the
+* trip is 1.29 V at ff_hot, 1.34 V at tt and 1.40 V at ss_cold. The pull-up
+* resistor adds its own spread: 1.50 V at ss, -40 C with resistors low. It
+* is a resistor so that it conducts from the lowest vdd, before the ibias
+* mirror and XMD1 do. It runs only while en and reset are high; once reset
+* has fallen the divider is the only DC path, and a later dip of vdd does not
+* raise reset again.
+* tap at 2/3 of vdd, nine 400 kOhm units for ratio matching, 0.5 uA
+XRT1  vdd    tap1   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT2  tap1   tap2   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT3  tap2   tap    vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT4  tap    tap4   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT5  tap4   tap5   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT6  tap5   tap6   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT7  tap6   tap7   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT8  tap7   tap8   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT9  tap8   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+* level detector; L 10 puts 0.45 uA near the zero-temperature-coefficient point
+XMT   supply_low tap vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up switches, on while en is high and while reset is high, minimum size
+XMU1  pull1  en_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2  pull2  rsty   pull1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up, four units of the divider
+XRU1  pull2  pull3  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU2  pull3  pull4  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU3  pull4  pull5  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU4  pull5  supply_low vss sky130_fd_pr__res_high_po w=0.35 l=400.1
+* two inverters square the slow edge; long devices keep the crowbar current small
+XIS1P supply_good supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIS1N supply_good supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIS2P delay_hold supply_good vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIS2N delay_hold supply_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- supply ramp
+* The trip alone leaves most of a 1 ms ramp after reset at ff_hot and tt, and
+* the outputs rising with vdd charged CH through Cd. While reset is high, a
+* rising vdd therefore also holds delay: XCRR passes C dvdd/dt into the diode
+* XMRR, and XMRK, a hundred times wider, sinks more than XMD1's 80 nA above
+* about 0.4 V/ms. reset then falls about 130 us after a fast ramp ends. Once
+* reset has fallen XMRW is off, so supply ripple cannot reach delay.
+* 2 pF
+XCRR  vdd    ramp   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* diode, weak inversion at a few nA
+XMRR  ramp   ramp   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 100 times XMRR's W/L
+XMRK  ramp_sink ramp vss  vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* on while reset is high, minimum W
+XMRW  delay  rstx   ramp_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- ibias mirrors
 * The input diode stays on while disabled, so the bench source always has a

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* detector.spice: ground-referenced peak detector with droop and reset
+* detector.spice: ground-referenced peak detector with droop, release and reset
 * ---------------------------------------------------------------------------
 * Cd moves the output swing onto node sense, which Rd holds at vss, so sense
 * swings about vss and its peak is the half amplitude. Rd is a linear
@@ -7,7 +7,8 @@
 * amplitude) must leave sense within a fraction of a millisecond; through a
 * pseudo-resistor it stayed for seconds and shifted the regulated amplitude.
 * A PMOS-input opamp drives an NMOS follower that charges CH at hold; a
-* subthreshold sink discharges it. The loop is split into detector_bias,
+* subthreshold sink discharges it, and a comparator against vset releases it
+* fast while hold is well above vset. The loop is split into detector_bias,
 * detector_opamp and detector_hold so that the stability bench can break it
 * at the opamp's inverting input.
 
@@ -56,9 +57,58 @@ XM3   d1    d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64
 XM4   out   d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends detector_opamp
 
+* ---------------------------------------------------------------- release
+* A comparator sinks about 20 nA from CH while hold is above vset by the
+* pair's built-in offset, 10 to 12 mV over the corners: after an upward step
+* CH follows the falling envelope at 2 mV/us instead of the droop's 23 mV/ms,
+* and the integrator is not wound to the gain floor. A dead band of 30 mV or
+* more would leave the integrator winding down while CH droops through it.
+* While hold sits at vset the switch is off and adds at most 6 pA (ff_hot) to
+* the droop sink's 230 pA.
+* load stack of the comparator: six W 1 L 15 lvt devices, L 90 in all
+.subckt detector_nstack d g s
+XM1   d    g    n1   s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   n1   g    n2   s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   n2   g    n3   s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   n3   g    n4   s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   n4   g    n5   s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   n5   g    s    s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends detector_nstack
+
+.subckt detector_release vdd vss hold vset pbias nbias
+* tail about 100 nA, two copies of XMpc; 50 nA a side sets the loads' gm/ID
+XMct1 ctail pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMct2 ctail pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pair is 4 to 5 in W, so in weak inversion the output trips where hold
+* exceeds vset by n Ut ln(5/4): 11.7 mV at tt, 9.9 mV at ss_cold, 12.2 mV at
+* ff_hot. 200 um2 and 250 um2 for 0.6 mV of pair offset, which with the
+* erramp's gives 1.2 mV sigma of dead band (30 samples, tt);
+* gm/ID 18 (pfet_01v8, tt, L 4, 0.001 uA/um)
+XMca  cout  vset  ctail vdd sky130_fd_pr__pfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcb  cdiode hold ctail vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* Each load is a stack of six W 1 L 15 devices (L 90), lvt for the headroom
+* under the pair, in moderate inversion so that its Vt error reaches the
+* input scaled down by its gm/ID over the pair's
+XMcd  cdiode cdiode vss detector_nstack
+XMco  cout   cdiode vss detector_nstack
+* The first stage's low level is soft (near 80 mV at hold = vset) and would
+* leave the switch leaking at 105 C, so a gain stage and an inverter drive
+* the switch gate to the rails.
+* second stage, off while cout is low; its load a 50 nA copy of XMpc
+XMs2  cinv  cout  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMl2  cinv  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inverter, minimum W
+XMi3P ron   cinv  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMi3N ron   cinv  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* release switch, L 1 for low leakage
+XMrs  hold  ron   rel  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* release current, 20 nA: 0.4 of XMnd's W at its L
+XMrl  rel   nbias vss  vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=23.18 ps=23.18
+.ends detector_release
+
 * ---------------------------------------------------------------- hold
-* follower, hold capacitor, droop sink and reset
-.subckt detector_hold vdd vss gate hold nbias reset
+* follower, hold capacitor, droop sink, release and reset
+.subckt detector_hold vdd vss gate hold vset pbias nbias reset
 * follower: Vgs at its 10 nA charging current close to the load diode's
 XMf   vdd   gate  hold vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * CH, 9.8 pF
@@ -69,14 +119,15 @@ XMd   hold  nbias vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 p
 XMr   hold  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds the follower off during reset, so hold cannot charge at release
 XMgr  gate  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrel  vdd   vss   hold vset pbias nbias detector_release
 .ends detector_hold
 
 * ---------------------------------------------------------------- detector
-.subckt detector vdd vss in ib reset hold
+.subckt detector vdd vss in ib reset hold vset
 Xinput in sense vss detector_input
 * Cd charges to the running outp level during reset
 XMsr  sense reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xbias vdd vss ib pbias nbias detector_bias
 Xop   vdd vss sense hold pbias gate detector_opamp
-Xhold vdd vss gate hold nbias reset detector_hold
+Xhold vdd vss gate hold vset pbias nbias reset detector_hold
 .ends detector

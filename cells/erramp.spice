@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* erramp.spice: amplitude error integrator with V-to-I control output
+* erramp.spice: amplitude error integrator, V-to-I output and clamp
 * ---------------------------------------------------------------------------
 * A PMOS symmetric OTA, its pair in weak inversion, integrates vset - hold
 * on CL: gm_e about 0.6 uS on CL = 50 pF, an integrator constant gm_e/CL of
@@ -11,7 +11,8 @@
 * only 0.42 V at ss_cold; the diode in pwl_exp is lvt, and 30 kOhm is kept so
 * that V(CL) at 10 uA (0.87 to 1.08 V over the corners) stays inside the range
 * where the DC gain exceeds 300.
-* reset pulls CL to vss while the channel is disabled and settling.
+* reset pulls CL to vss while the channel is disabled and settling. A clamp
+* bounds V(CL) just above the control current that the loop needs.
 
 * ---------------------------------------------------------------- mirror stacks
 * Each mirror device is a stack of six W 1 L 15 devices (L 90 in all) in
@@ -85,4 +86,45 @@ XMr   dr    cl    rs   vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 XR1   rs    vss   vss  sky130_fd_pr__res_high_po w=1 l=91.1
 * cascode, lvt and wide for a small Vds
 XMc   ictrl vcas  dr   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---------------------------------------------------------------- CL clamp
+* A replica of XMr, XMc and R1 at 1/16 of the current carries ictrl/16
+* whenever CL is up, so it follows the corner as XMr does. Its copy is
+* compared at qc with 1 uA from the ib diode: below 13.5 uA (ff_hot) to
+* 14.8 uA (ss_cold) of ictrl the reference holds qc near vss and the clamp is
+* off; above, XMqn takes the excess and XMqk returns it as a sink on CL, which
+* then stops within about 0.1 V. ff_hot at 40 nA needs 10.9 uA, where the
+* clamp sinks 0.1 nA. With no input CL stops at 1.03 to 1.32 V instead of the
+* OTA's rail near 1.7 V, so the gain unwinds within 0.1 to 0.3 ms.
+* replica of XMr, W 20/16
+XMq   qr    cl    qs   vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* replica of XMc, so that XMq sees XMr's drain voltage
+XMqc  qp    vcas  qr   vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* replica of R1, sixteen units of it in series
+XRq1  qs    qs1   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq2  qs1   qs2   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq3  qs2   qs3   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq4  qs3   qs4   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq5  qs4   qs5   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq6  qs5   qs6   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq7  qs6   qs7   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq8  qs7   qs8   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq9  qs8   qs9   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq10 qs9   qs10  vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq11 qs10  qs11  vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq12 qs11  qs12  vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq13 qs12  qs13  vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq14 qs13  qs14  vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq15 qs14  qs15  vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XRq16 qs15  vss   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+* copy of the replica current, lvt for headroom under XMqc at 1.71 V
+XMqp  qp    qp    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm  qc    qp    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference, 1 uA: two XMib units in series, half its current in its model bin
+XMqr1 qc    ib    qm   vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqr2 qm    ib    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* excess above the reference, off while the reference holds qc at vss
+XMqn  qc    qc    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink on CL, 1:1
+XMqk  cl    qc    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends erramp
