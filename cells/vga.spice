@@ -5,6 +5,7 @@
 * gain is (gm_A - gm_B) * R_L. Pair B then draws ipwl less from the loads, so
 * NMOS half copies of ipwl sink it back from the outputs; the loads carry the
 * same DC at every ipwl. PMOS bleeds carry most of that DC beside R_L.
+* ipwl is limited to 0.87 of pair B's tail, tracking igm_vga.
 * Ratioed devices share one model bin (W and L on the same side of the kit's
 * bin edges), otherwise the ratio is off by up to 30 %.
 * The input is single ended, so the pair sources follow half of it. The tails
@@ -68,17 +69,65 @@ Xcsn   outn pcm  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRcm   pbb  pcm  vss  sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * gain control input
-* ipwl diode; lvt keeps the pin at vdd - 0.5 to 0.9 V
-XMpd   ipwl ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Beyond pair B's tail the injection saturates while the half copies keep
+* sinking ipwl/2, and the outputs collapse. Each ipwl branch therefore sits
+* on its own top device, five units of a replica diode that carries
+* 1.08 igm_vga. Below the limit the top devices are in triode and drop alike;
+* at the limit each saturates, so the injection and the sink copy stop at
+* 0.87 to 0.88 of pair B's tail at every corner, whatever the pin demands.
+* Its sigma over 30 mismatch samples is 0.4 to 0.6 %, so 3 sigma stays
+* below 0.9 of the tail.
+* replica sink, 1.08 igm_vga, trimmed so that five units carry 0.87 of
+* pair B's tail (6.2 igm_vga) at typical
+XMnl   limit ib   vss  vss sky130_fd_pr__nfet_01v8 w=69.4 l=9 ad=20.126 as=20.126 pd=139.38 ps=139.38
+* replica unit, 2.2 uA: W/L 2, as W 8 at 0.27 uA/um, gm/ID 10.2 (pfet_01v8,
+* tt, L 4); drawn at W 16 L 8 for 0.5 mV of threshold sigma
+XMpl   rtop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* replica cascode, gate on the bleed bias as XMpg: the replica's drain then
+* sits near the top devices' drains at the limit, so their channel-length
+* modulation cancels; W/L of XMpg scaled to the replica current
+XMpx   limit pbb  rtop vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* top of the ipwl diode, unit 1 of 5, matched to XMpl
+XMld1  dtop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 2 of 5, as XMld1
+XMld2  dtop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 3 of 5, as XMld1
+XMld3  dtop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 4 of 5, as XMld1
+XMld4  dtop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 5 of 5, as XMld1
+XMld5  dtop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* top of the injection copy, unit 1 of 5, matched to XMpl
+XMlc1  ctop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 2 of 5, as XMlc1
+XMlc2  ctop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 3 of 5, as XMlc1
+XMlc3  ctop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 4 of 5, as XMlc1
+XMlc4  ctop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 5 of 5, as XMlc1
+XMlc5  ctop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* top of the sink copy, unit 1 of 5, matched to XMpl
+XMln1  ntop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 2 of 5, as XMln1
+XMln2  ntop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 3 of 5, as XMln1
+XMln3  ntop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 4 of 5, as XMln1
+XMln4  ntop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit 5 of 5, as XMln1
+XMln5  ntop limit vdd  vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ipwl diode; lvt keeps the pin at vdd - 0.5 to 1.1 V with the top device
+XMpd   ipwl ipwl dtop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * copy for pair B
-XMpc   cgs  ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpc   cgs  ipwl ctop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * common gate, wide for low Vsg; its gate shares the standard-Vt bleed bias,
 * which sits about 0.4 V below the lvt copy's gate, so Mpc stays saturated
 XMpg   sb   pbb  cgs  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output DC compensation
 * copy for the output sinks
-XMpn   nsk  ipwl vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpn   nsk  ipwl ntop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sink diode half; L 6 for ratio against 1.4 V drain
 XMnn1  nsk  nsk  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second half of the sink diode
