@@ -35,10 +35,11 @@ CLEAR = 0.6          # diffusion edge to the first source and drain bus
 CONTROL_ROWS = ("1 2 D 3 4 D 5 6 D 7 D", "D 7 D 6 5 D 4 3 D 2 1")
 # breakpoint reference (W, L, drain): ib diode in the middle, sinks and floor about it
 REFERENCE_ROW = [
-    (0.42, 3.02, "ipwl"), (1.56, 3, "n3"), (2.87, 3, "n5"), (4.17, 3, "n7"),
+    (0.42, 3.85, "ipwl"), (1.56, 3, "n3"), (2.87, 3, "n5"), (4.17, 3, "n7"),
     (4.0, 3, "ib"), (3.515, 3, "n6"), (2.195, 3, "n4"), (0.795, 3, "n2"),
 ]
-# output widths, each next to its segment's excess diode (W 2, L 2)
+# excess diode widths (L 2) and output widths, each output next to its diode
+DIODE_WIDTHS = [2.5, 2.5, 2.5, 2.5, 2.5, 2.5, 2]
 OUTPUT_WIDTHS = [0.905, 0.595, 1.12, 1.81, 3.05, 4.485, 5.135]
 SEGMENTS = [f"n{k}" for k in range(1, 8)]
 
@@ -144,8 +145,8 @@ def draw():
              **gates(drawing.add_buses(y - HEAD, ["vss"] + SEGMENTS, -1))}
     ports = {"vss": buses["vss"], "ipwl": buses["ipwl"]}
     x = drawing.finger(left, y, 1, 2, 2, ("vss", "vss", "vss"), buses)
-    for net, width in zip(SEGMENTS, OUTPUT_WIDTHS):
-        x = drawing.finger(x, y, 1, 2, 2, ("vss", net, net), buses)
+    for net, diode, width in zip(SEGMENTS, DIODE_WIDTHS, OUTPUT_WIDTHS):
+        x = drawing.finger(x, y, 1, diode, 2, ("vss", net, net), buses)
         x = drawing.finger(x, y, 1, width, 2, ("vss", "ipwl", net), buses)
     x = drawing.finger(x, y, 1, tallest, 2, ("vss", "vss", "vss"), buses)
     right = x - GAP
@@ -158,7 +159,7 @@ def draw():
     buses = {**drawing.add_buses(y + tallest + CLEAR, ["vss", "ib", "ipwl"] + SEGMENTS[1:], 1),
              **gates(drawing.add_buses(y - HEAD, ["ib", "vss"], -1))}
     ports["ib"] = buses["ib"]
-    x = drawing.finger(left, y, 1, 0.42, 3.02, ("vss", "vss", "vss"), buses)
+    x = drawing.finger(left, y, 1, 0.42, 3.85, ("vss", "vss", "vss"), buses)
     for width, length, drain in REFERENCE_ROW:
         x = drawing.finger(x, y, 1, width, length, ("vss", drain, "ib"), buses)
     x = drawing.finger(x, y, 1, 0.795, 3, ("vss", "vss", "vss"), buses)
