@@ -67,7 +67,7 @@ TIMED          := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 .PHONY: corners-top mismatch-corners erramp-range crossings
 
 # fixture and top cell with meters on ictrl and ipwl, and the commit run
-corners-top: venv
+corners-top: layout venv
 	$(PYTHON) -m kosvane.corners top build/corners_top
 
 # 30 mismatch samples at 400 and 40 nA, at ss_cold and ff_hot
