@@ -12,12 +12,22 @@ Kosvane channel: design review record
 The plan of the channel was reviewed before design work by reviewers who had only
 the specification and the plan. They worked concrete cases by hand calculation and
 small behavioural models of the loop; nothing was simulated. Ten faults were found
-and the plan was corrected before any circuit was drawn. A second reading of the
-plan against the specification later added one more case, entered here as
-finding 11. No limit was eased for any of them.
+and the plan was corrected before any circuit was drawn (section 2).
 
-2. Findings
-===========
+The first cut, as built, was then read by one reviewer who had no part in it,
+with the specification, the plan and the netlists. Its cases were simulated on
+the schematic at tt, ss_cold and ff_hot (findings 11 to 15, section 3). The THD
+of the quad's pair offsets, found by reading the plan against the
+specification, is finding 16.
+
+The recovery circuits of round 2 were sketched and reviewed before they were
+built, by a reviewer who had only the specification, the plan and the sketch
+(findings 17 to 20, section 4). The circuits as built, which depart from the
+sketch where its findings required, were reviewed again in the same way
+(section 5). No limit was eased for any finding.
+
+2. Review of the plan
+=====================
 
 The table below gives each failing case, its severity, the fix taken and the test
 or run that covers it. A run that belongs to a later stage of the work is marked
@@ -108,22 +118,222 @@ so, and stays on the pending list of the sign-off configuration until it exists.
      - Moderate
      - CH is discharged while en is low.
      - startup, and a recorded en toggle of the loop at typical (corner stage).
+
+3. Second round: the first cut as built
+=======================================
+
+The table below gives the findings on the first cut. Each was simulated on the
+schematic at tt, ss_cold and ff_hot before it was entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 11
+     - The thd bench reached 400 nA by a 20 dB upward step 4 ms before its
+       window, and the output was still at the gain floor there (47.8 mV tt, 67.7
+       mV ss_cold, 31.5 mV ff_hot). The row's figures (-47.6, -39.3, -52.7 dBc)
+       came from that state.
+     - Serious
+     - The thd bench reaches 400 nA from enable and 40 nA by a downward step,
+       each held 4 ms, and prints the amplitude of each THD window; the project's
+       rows thd_amplitude_400na and thd_amplitude_40na hold both inside 135 to
+       165 mV.
+     - thd (thd_400na, thd_40na, thd_amplitude_400na, thd_amplitude_40na) at
+       every corner; section 7.
+   * - 12
+     - After 40 to 400 nA the hold capacitor charged to 0.17 to 0.22 V and
+       drooped at 23 mV/ms while the integrator ran CL to 0.03 V; the output
+       regulated 5.0 to 7.6 ms after the step.
+     - Serious
+     - A fast release of CH while hold is above vset by about 12 mV (findings 17
+       and 18), and a clamp of CL (finding 20).
+     - recovery_up20 and recovery_up6 (rows recovery_up20, recovery_up_high,
+       recovery_up_low, at most 3 ms) at every corner.
+   * - 13
+     - ipwl had no upper limit; past pair B's tail the half copies kept sinking
+       ipwl/2, and with no input for 3 ms the VGA outputs fell from 1.33 to 0.88
+       V at ss_cold. When 40 nA returned the output needed 4.4 to 6.4 ms.
+     - Serious
+     - Each ipwl branch of the VGA sits on its own top device, units of a replica
+       diode of igm_vga, so injection and sinks stop together at 0.87 of pair B's
+       tail; the law of pwl_exp was scaled to stay under it (finding 19).
+     - recovery_input (row recovery_no_input) at every corner; vga_law at every
+       corner.
+   * - 14
+     - reset ended about 35 us after the ibias mirror conducted, near 1.2 V,
+       while a 1 ms supply ramp still rose; outp's rise charged CH to 0.17 to
+       0.19 V, and the output regulated 5.1 to 7.3 ms after the ramp.
+     - Serious
+     - reset is held until vdd passes a level trip from a res_high_po divider and
+       while vdd still rises faster than about 0.4 V/ms, then for its 45 us.
+     - recovery_ramp (row recovery_ramp) and startup on the whole channel with
+       its resonator at every corner; reset_trip (row reset_trip, at most 1.6 V).
+   * - 15
+     - outp saw Cd in series with 8 MOhm, almost no load at 20 kHz, while outn
+       saw a plain 15 pF; the outputs differed by up to 5.2 % (tt), 7.9 %
+       (ss_cold) and 3.3 % (ff_hot) over 10 to 50 kHz.
+     - Moderate
+     - A copy of the detector's input network (Cd and Rd, one subcircuit shared
+       with the detector) loads outn.
+     - outamp_balance, an .ac run of outamp with both real loads (the project's
+       row output_balance, at most 1 %): 0.010, 0.010, 0.009 % after.
+   * - 16
      - At 400 nA the VGA gain is the small difference of two nearly equal pairs,
-       so a difference d of the pair offsets gives HD2 of 3 d A / (16 Vov^2) times
-       Itail / ipwl. With 2 mV and the plan's figures that is -32 dBc against the
-       -36 dBc limit, and the thd bench ran without mismatch.
+       so a difference d of the pair offsets gives HD2 of 3 d A / (16 Vov^2)
+       times Itail / ipwl. With 2 mV and the plan's figures that is -32 dBc
+       against the -36 dBc limit, and the thd bench ran without mismatch.
      - Serious for yield
      - The offset difference of the quad pairs enters the THD budget; the pairs
        are W 10.5 L 20, and an AC common-mode feedback on the VGA loads removes
        the common mode of the single-ended drive.
      - thd_mismatch, the project's own row thd_400na_mismatch (30 samples at
-       typical); see section 3.
+       typical); section 6. At ss_cold the case is open (section 8).
 
-3. Pair offsets and THD at 400 nA
+The reviewer found the reset sound for en toggles, the Rd bias of the detector
+input sound, the sign of the NMOS half copies right, the AC common-mode feedback
+of the VGA stable, and R1 of 30 kOhm needed, since ff_hot at 40 nA runs near
+11 uA of ictrl.
+
+4. Review of the recovery sketch
+================================
+
+The sketch proposed a level-trip reset (an NMOS on a divider tap, trip near
+1.5 V at tt), a release of CH by a comparator with 30 to 40 mV of built-in
+offset and a 20 nA sink, and a series limiter of ipwl at 0.9 of pair B's tail.
+The reviewer worked its cases by hand, with single-device ngspice runs and a
+behavioural model of the loop. The findings and what was built follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The sketched trip is Vgs/k; sized for 1.50 V at tt it reached 1.74 to 1.78
+       V at ss, -40 C, above 1.71 V, so reset would never release at ss_cold, and
+       it fell to 1.15 to 1.23 V at ff, 105 C.
+     - Serious
+     - The detector NMOS runs near its zero-temperature-coefficient point on a
+       tap at 2/3 of vdd with a res_high_po pull-up: trips of 1.29 to 1.50 V over
+       the corners, skew corners and ss with resistors low. A ramp hold (a 2 pF
+       capacitor into a diode) keeps reset high while vdd rises faster than about
+       0.4 V/ms.
+     - reset_trip (row reset_trip, at most 1.6 V) at every corner; recovery_ramp
+       and startup at every corner.
+   * - 18
+     - With a 30 to 50 mV dead band, the integrator keeps lowering the gain while
+       CH droops through it: 2.7 to 4.3 ms to regulate after 40 to 400 nA in the
+       model.
+     - Serious
+     - Release threshold about 12 mV above vset (11.7 mV tt, 9.9 ss_cold, 12.2
+       ff_hot, from a 4 to 5 pair ratio), dead band sigma 1.2 mV with the
+       erramp's offset; a gain stage and an inverter drive the switch to the
+       rails so it leaks at most 6 pA.
+     - release_threshold (rows release_dead_band, 5 to 16 mV at every corner, and
+       release_dead_band_sigma, at most 1.5 mV over 30 samples at tt);
+       recovery_up20.
+   * - 19
+     - A limit of 0.9 of the 9 uA tail at ss_cold clips the law at 8.1 uA, where
+       the vga_law sweep reaches 10 uA: 1.61 dB of fit error on an ideal law.
+     - Serious
+     - Slopes of segments 1 to 6 of pwl_exp at 0.8 (excess diodes W 2.5) with the
+       floor scaled to match, so ipwl at 10 uA of ictrl is 7.1 uA at ss_cold, 9 %
+       under the limit; segment 7 keeps its slope for the span at ff_hot.
+     - vga_law (vga_law_error, vga_law_span) and pwl_law at every corner; the
+       pwl_exp configuration on the redrawn block.
+   * - 20
+     - With no input the integrator winds CL to about 1.65 V, far above the 0.87
+       to 1.08 V of full scale, and takes at least 0.5 ms to unwind.
+     - Moderate
+     - A clamp of CL from a 1/16 replica of the V-to-I output compared with 1 uA
+       from the ib diode, engaging at 13.5 to 14.8 uA of ictrl against 10.9 uA
+       needed at ff_hot and 40 nA.
+     - recovery_input (row recovery_no_input) at every corner; loop at ff_hot, 40
+       nA.
+
+The reviewer found sound: the release leakage at 105 C, the release current,
+the comparator's headroom at ss, -40 C, steady regulation with the release
+idle, en toggles, the release at start-up, the divider on a 10 us ramp, and the
+limit at tt and ff_hot. It did not check supply-ramp transients, brown-out
+after release, the law's shape near the limit, skew corners or THD while the
+release acts.
+
+5. Review of the recovery circuits as built
+===========================================
+
+The circuits as built (a level trip near its zero-temperature-coefficient
+point with a supply-ramp hold, a two-stage release comparator, the CL clamp on
+a 1/16 replica, the ipwl limit on unit top devices, and the law of pwl_exp
+scaled to 0.8) were described in a second sketch and reviewed by a reviewer
+who had no part in them, with the specification, the plan and that sketch
+only. Each finding below was then run on the channel where a bench allowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The release trips 12 mV above vset, inside a +2 dB step (19 mV), and its
+       current is 87 times the droop, so the cycle mean of hold is set by the
+       comparator's turn-off delay; a model gave a stable point 2 dB high at 10
+       kHz for a delay above 5 to 6.6 us.
+     - Serious (claimed)
+     - None. The loop_stability deck with the resonator retuned to 10 kHz (Q 10)
+       and steps of 400 to 318 to 400 and 40 to 50 nA regulated every level to
+       within 0.3 % of the others at tt (155.0 to 155.4 mV); the ss_cold run is
+       recorded in section 7. A trip near 1.5 vset, as the reviewer proposes,
+       brings back finding 18.
+     - The 10 kHz run of section 7 (recorded, not a bench); the band bench at 10
+       and 50 kHz comes with the model.
+   * - 22
+     - The ramp hold's copy (W 2.2 L 1) and diode (W 0.42 L 19) differ in L, so
+       the ratio is 15 to 50 over corners, not 100, and the slope that holds
+       reset is 1.2 to 2 V/ms; a 2 ms ramp at tt would release reset at about 1.5
+       V.
+     - Moderate
+     - Open: give both the same L and set the ratio by units.
+     - recovery_ramp (1 ms) at every corner; slower ramps are listed in
+       signoff/pending.
+   * - 23
+     - The trip's pull-up and the ramp hold act only while reset is high, so
+       after a dropout delay keeps 0.34 to 0.45 V and reset never rises on the
+       next ramp.
+     - Moderate
+     - Open. Reproduced: after 100 us at 0 V and a 1 ms ramp back, reset stayed
+       low at tt, and the release and clamp alone brought the output into its
+       band 2.6 ms after the ramp. Emptying delay with an extra device was tried
+       and did not raise reset.
+     - A scratch run of the loop deck with the dropout, listed in
+       signoff/pending.
+
+The reviewer found sound: the level trip over five process corners, three
+temperatures and the resistor spread (1.20 to 1.49 V), supply ripple and a
+1.71 to 1.89 V step while running, en toggled during a ramp, the release during
+steady regulation (no chatter, no THD, 6 pA off), the CL clamp (off below
+13.5 uA, 150 pA of leakage, idle at start-up) and the rescaled law (floor 1.9 dB
+lower, a 0.4 dB bump from segment 7). It noted that nfet_01v8 W 0.42 L 19 fails
+ngspice's parameter check at ss (a negative Pclm in its bin); the sign-off runs
+skip that check, and the case is listed in signoff/pending.
+
+6. Pair offsets and THD at 400 nA
 =================================
 
-Finding 11 held. The thd bench runs without mismatch, so the project's own
+Finding 16 held. The thd bench runs without mismatch, so the project's own
 configuration adds the row thd_400na_mismatch: the thd figure at 400 nA must stay
 at or below -36 dBc in every one of 30 seeded mismatch samples at typical
 (bench thd_mismatch). The budget of the THD limit now carries the pair offset
@@ -152,3 +362,122 @@ The misses of the second run came from the common mode that the single-ended
 drive left at the VGA outputs, 15 mV against 19 mV of differential signal in one
 sample, which the mismatched stages turned into a second harmonic. The AC
 common-mode feedback on the bleed sources removed it.
+
+7. Before and after the round 2 repairs
+=======================================
+
+The THD rows before and after finding 11 follow, at 400 nA. The first row is
+the first cut's bench, which reached 400 nA by an upward step; the second is
+the new bench on the same cells (vcm at 5/9 of vdd, `signoff sim ... thd`,
+2026-12-23); the third is the channel with every round 2 repair, from the
+sign-off run of commit 49e49b5 (2026-12-23, pwl_exp extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - thd_400 (amplitude in the window)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First cut, upward step to 400 nA
+     - -47.6 dBc (47.8 mV)
+     - -39.3 dBc (67.7 mV)
+     - -52.7 dBc (31.5 mV)
+   * - First cut, 400 nA from enable
+     - -50.7 dBc (153.9 mV)
+     - -40.4 dBc (154.8 mV)
+     - -54.8 dBc (153.9 mV)
+   * - Round 2, 400 nA from enable
+     - -50.1 dBc (154.2 mV)
+     - -40.2 dBc (154.5 mV)
+     - -58.9 dBc (153.3 mV)
+
+The rows that the recovery circuits could move are compared below, before them
+(commit 884b760: vcm at 3/5 of vdd and pwl_exp extracted, no reset trip,
+release, clamp or limit; runs of 2026-12-23 with `signoff sim`) and after them
+(the sign-off run of commit 49e49b5). The largest moves are the ripple at
+ff_hot, whose last window after the 50 to 40 nA step still holds a slow,
+monotonic tail because the law's slope at the new ff_hot operating point is
+about 15 % lower, and power, which the limiter's replica and the release
+comparator raise by 10 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, before / after
+     - tt
+     - ss_cold
+     - ff_hot
+   * - function, out_120_mv
+     - 154.10 / 153.98 mV
+     - 154.50 / 154.37 mV
+     - 153.30 / 153.04 mV
+   * - regulation, reg_err_db
+     - 0.0088 / 0.0093 dB
+     - 0.0090 / 0.0095 dB
+     - 0.0099 / 0.0253 dB
+   * - loop_limit_cycle, ripple_pct
+     - 0.17 / 0.15 %
+     - 0.13 / 0.10 %
+     - 0.27 / 0.45 %
+   * - loop_overshoot, overshoot_pct
+     - 0.07 / 0.05 %
+     - 0.46 / 0.09 %
+     - 0.08 / 0.15 %
+   * - thd_40na
+     - -54.9 / -55.3 dBc
+     - -52.3 / -52.4 dBc
+     - -58.9 / -58.9 dBc
+   * - thd_400na
+     - -50.1 / -50.1 dBc
+     - -40.2 / -40.2 dBc
+     - -59.1 / -58.9 dBc
+
+The recovery figures before and after follow. Before, the output sat at the
+gain floor at the end of each window, so the measurement gives no figure; the
+review's first-cut times, from longer windows, stand beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Recovery, before / after
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 ms supply ramp
+     - 7.3 / 1.31 ms
+     - 5.1 / 1.04 ms
+     - 6.2 / 1.35 ms
+   * - 3 ms without input, then 40 nA
+     - 6.4 / 1.53 ms
+     - 4.4 / 1.22 ms
+     - not run / 1.01 ms
+   * - 40 to 400 nA
+     - 7.3 / 1.50 ms
+     - 5.0 / 0.73 ms
+     - 7.6 / 1.43 ms
+
+The 6 dB upward steps took 1.5 to 2.0 ms before (1.87 and 1.85 ms at tt) and
+at most 1.37 ms after. The release was also run with the resonator retuned to
+10 kHz (Q 10, the loop_stability deck with steps 400, 318, 400, 40, 50 nA;
+scratch runs of 2026-12-23 on the cells of commit 49e49b5): each level
+regulated at 155.0 to 155.4 mV at tt and 155.9 to 156.3 mV at ss_cold, so no
+level was held high by the release (finding 21).
+
+8. Open cases
+=============
+
+The cases below are open and stand in signoff/pending with their figures.
+
+- THD at 400 nA under mismatch at ss_cold: on the first-cut loop with vcm at
+  3/5 of vdd, 15 of 30 samples exceed -36 dBc, worst -28.5 dBc (doc/corner_runs.rst).
+  The causes are the quad's pair offsets, scaled by Itail / ipwl of about 23 at
+  400 nA, and outamp's gate offset after reset.
+- The DC of the outamp gates over seconds, set by leakage against the
+  pseudo-resistors (finding of the balance bench, pending row outamp_gate_bias).
+- Findings 22 and 23: the ramp hold's ratio and reset after a dropout.
+- The droop sink and the ramp diode, nfet_01v8 W 0.42 L 19, sit in a model bin
+  that fails ngspice's parameter check at ss.

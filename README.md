@@ -17,52 +17,76 @@ a quarter-scale copy of the control current that conducts above its breakpoint
 current, mirrored to the output with its own slope.
 
     resonator --> tia --> vga --Cc--> outamp --> outp/outn (150 mV pk diff, 2 pF per side)
-                 250 kOhm  ^ ipwl               | outp, Cd
+                 250 kOhm  ^ ipwl (limited)     | outp, Cd        outn: copy of Cd, Rd
                            |                    v
-                        pwl_exp <-- ictrl -- erramp <-- detector (hold)
-                                               ^ vset
-    bias: ibias, en, constant-gm cell, vcm, reset --> every block
+                        pwl_exp <-- ictrl -- erramp <-- detector (hold, release)
+                                    (clamp)    ^ vset      ^ vset
+    bias: ibias, en, constant-gm cell, vcm, supply-good reset --> every block
 
 The output is regulated where it leaves the channel. The detector senses outp
 through Cd with its input biased at vss, holds the half amplitude on CH, and the
 error amplifier integrates vset minus the held value on CL. CL drives an NMOS
 with R1 in its source, whose drain current is the control current of pwl_exp.
 
+Three circuits bound the loop's recovery from large events. `reset` is held
+while vdd is below a level trip (1.29 to 1.50 V over the corners) and while vdd
+still rises faster than about 0.4 V/ms, then for 45 us. The detector releases
+CH at about 20 nA while the held value is more than about 12 mV above vset, and
+a clamp stops CL just above the largest control current the loop needs. The
+VGA's control current is limited to 0.87 of its pair B tail, tracking the
+constant-gm bias, so that its outputs keep their DC with no input.
+
 ## 2. Results
 
-The table below gives the worst figure of each locked row over the corners
-tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and
-ff_hot (ff, 1.89 V, 105 C, low). Every figure comes from the schematic (the
-netlists in cells/, with estimated wire loads; nothing is drawn yet) and was made
-by `signoff run signoff/kosvane.toml`, run on commit 9f8c286 on 2026-12-22 (5 minutes on 8 cores).
+The table below gives the worst figure of each row over the corners tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 1.89 V, 105 C, low). Every channel figure is simulated with pwl_exp
+extracted from its drawing (Magic, capacitance only) and the other blocks from
+their netlists in cells/, with estimated wire loads on the nets between blocks.
+The figures were made by `signoff run signoff/kosvane.toml -j 4`, run on commit
+49e49b5 on 2026-12-23 (22 minutes on a shared 8-core machine); that run ended
+at SIGNOFF FAIL only because signoff/pending still named the no-input recovery
+row, which it met. The rows of the project's own are marked so.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt: output peak at 120 nA, typical | 142.5 to 157.5 mV | 153.7 mV | tt | met |
-| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.3 to 153.7 mV | all | met |
-| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.029 dB | ff_hot | met |
-| vga_law_error: largest error from the fitted line | at most 1.5 dB | 1.21 dB | ss_cold | met |
-| vga_law_span: span of the fitted line | at least 26 dB | 31.3 dB | ff_hot | met |
-| mismatch_sigma: output sigma, 30 samples | at most 7.5 mV | 3.65 mV | tt | met |
-| thd_40na | at most -36 dBc | -53.0 dBc | ss_cold | met |
-| thd_400na | at most -36 dBc | -39.3 dBc | ss_cold | met |
-| settle_high: 400 to 200 nA | at most 3 ms | 0.73 ms | tt | met |
-| settle_low: 80 to 40 nA | at most 3 ms | 0.67 ms | tt | met |
-| settle_ratio | at most 1.5 | 1.09 | tt | met |
-| power | at most 500 uW | 243 uW | tt | met |
+| function_tt: output peak at 120 nA, typical | 142.5 to 157.5 mV | 153.98 mV | tt | met |
+| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.04 to 154.37 mV | all | met |
+| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.025 dB | ff_hot | met |
+| vga_law_error: largest error from the fitted line | at most 1.5 dB | 0.43 dB | ff_hot | met |
+| vga_law_span: span of the fitted line | at least 26 dB | 31.15 dB | ff_hot | met |
+| mismatch_sigma: output sigma, 30 samples | at most 7.5 mV | 3.39 mV | tt | met |
+| thd_40na | at most -36 dBc | -52.4 dBc | ss_cold | met |
+| thd_400na | at most -36 dBc | -40.2 dBc | ss_cold | met |
+| settle_high: 400 to 200 nA | at most 3 ms | 0.75 ms | tt | met |
+| settle_low: 80 to 40 nA | at most 3 ms | 0.69 ms | tt | met |
+| settle_ratio | at most 1.5 | 1.08 | tt | met |
+| power | at most 500 uW | 254 uW | tt | met |
 | tia_phase_margin | at least 55 deg | 70.6 deg | ff_hot | met |
-| detector_phase_margin | at least 45 deg | 87.6 deg | ss_cold | met |
-| loop_overshoot: 2 dB steps | at most 25 % | 0.46 % | ss_cold | met |
-| loop_limit_cycle: envelope ripple | at most 1 % | 0.26 % | ff_hot | met |
-| startup: tail current after ramps and enable | at least 90 % | 99.98 % | tt | met |
+| detector_phase_margin | at least 45 deg | 87.8 deg | ss_cold | met |
+| loop_overshoot: 2 dB steps | at most 25 % | 0.15 % | ff_hot | met |
+| loop_limit_cycle: envelope ripple | at most 1 % | 0.45 % | ff_hot | met |
+| startup: every tail current after ramps and enable, whole channel | at least 90 % | 96.7 % | ss_cold | met |
 | model_agreement | at most 3 % | none | | open: no model bench yet |
-| regulation_tight (stretch) | at most 0.5 dB | 0.029 dB | ff_hot | met |
+| regulation_tight (stretch) | at most 0.5 dB | 0.025 dB | ff_hot | met |
 | drift (stretch) | at most 2 % | 0.77 % | tt | met |
-| thd_400na_mismatch (the project's own row): every one of 30 samples | at most -36 dBc | -42.3 dBc | tt, sample 22 | met |
+| thd_400na_mismatch (own): every one of 30 samples | at most -36 dBc | -37.2 dBc | tt, sample 16 | met |
+| output_balance (own): outp against outn, 10 to 50 kHz | at most 1 % | 0.010 % | tt | met |
+| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.6 to 154.5 mV | all | met |
+| recovery_ramp (own): after a 1 ms supply ramp | at most 3 ms | 1.35 ms | ff_hot | met |
+| recovery_no_input (own): 3 ms without input, then 40 nA | at most 3 ms | 1.53 ms | tt | met |
+| recovery_up20 (own): 40 to 400 nA | at most 3 ms | 1.50 ms | tt | met |
+| recovery_up_high, recovery_up_low (own): 200 to 400, 40 to 80 nA | at most 3 ms | 1.37 ms | tt | met |
+| thd_400na_ff_low_supply (own): ff_hot at 1.71 V | at most -36 dBc | -49.6 dBc | ff_hot, 1.71 V | met |
+| reset_trip (own): vdd of the supply-good trip | at most 1.6 V | 1.40 V | ss_cold | met |
+| release_dead_band (own): release threshold above vset | 5 to 16 mV | 9.9 to 12.2 mV | all | met |
+| release_dead_band_sigma (own): 30 samples | at most 1.5 mV | 1.19 mV | tt | met |
 
-The model row has no bench yet and stands in signoff/pending, with the parts not
-built yet: the Python model, the drawing of pwl_exp with its own configuration,
-and the planted faults. The run therefore ends at SIGNOFF OPEN.
+The drawn generator has its own configuration. `signoff run signoff/pwl_exp.toml`
+ends at SIGNOFF PASS (run on 2026-12-23, 9 s): DRC in KLayout and Magic, LVS,
+extraction, the planted layout fault caught, and its law row, pwl_law at most
+1.5 dB, at 0.84 to 1.00 dB over the corners on the extracted block. It covers
+3238 um2.
 
 The plot below shows the loop bench at typical, as `make sim` draws it: the
 output and its per-cycle amplitude while the motional current falls from 400 to
@@ -70,33 +94,53 @@ output and its per-cycle amplitude while the motional current falls from 400 to
 
 ![Loop at typical](doc/loop_tt.png)
 
+The layout of pwl_exp below was drawn by layout/pwl_exp.py and rendered by
+KLayout from the GDS (`make layout`).
+
+![pwl_exp layout](doc/pwl_exp_layout.png)
+
+The open items stand in signoff/pending, each with its best figure: the model
+and its bench, the model-moving fault, the band bench at 10 and 50 kHz, THD
+under mismatch at ss_cold, reset after a supply dropout, the ramp hold's ratio,
+the outamp gate bias over seconds, and a model-bin question at ss. The run
+therefore ends at SIGNOFF OPEN.
+
 ## 3. Use
 
-Two commands cover the work.
+Two commands cover the work. Each builds what it needs first: the Python
+environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the loop bench at typical and writes build/sim/loop_tt.png, the output and its per-cycle amplitude |
-| `make test` | Runs the pytest tests of the measurements, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | Draws pwl_exp, runs the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-The last clean run of `.ci/run` on 8 cores took 5 minutes 6 seconds, of which
-`make test` took 294 seconds; the sign-off run holds about 37 CPU minutes.
+CI_TIME
 
-`make gmid` writes the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
-pfet_01v8_lvt at tt 27 C, ss -40 C and ff 105 C under build/gmid/, from which the
-blocks are sized.
+The targets below run outside CI. Their results, failures included, are
+recorded in doc/corner_runs.rst.
+
+| Command | What it does |
+|---|---|
+| `make layout` | Writes build/gds/pwl_exp.gds from layout/pwl_exp.py and the picture doc/pwl_exp_layout.png (drawn by KLayout from that GDS) |
+| `make gmid` | Writes the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt 27 C, ss -40 C and ff 105 C under build/gmid/, from which the blocks are sized |
+| `make mismatch-corners` | 30 seeded mismatch samples at 40 and 400 nA at ss_cold and ff_hot: amplitude, sign of the VGA gain, THD |
+| `make erramp-range` | V(CL), ictrl and ipwl at 40 and 400 nA at ss_cold and ff_hot |
+| `make crossings` | Each block's shortest bench and the channel's loop and thd at six crossings of process, supply, temperature and passives |
 
 ## 4. Tools
 
-The project needs the tools below. `.ci/run` installs the Python packages in a
-virtual environment and fails if signoff, ngspice or the kit is missing.
+The project needs the tools below. `.ci/run` installs make and Python's venv
+from Debian if they are missing, and fails if signoff, ngspice, Magic, Netgen,
+KLayout or the kit is missing.
 
 | Tool | Use |
 |---|---|
 | signoff | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off. This stage ends at SIGNOFF OPEN, with the open rows in signoff/pending |
 | ngspice 45 | Every bench, and the gm/ID sweeps |
-| SKY130 (sky130A under PDK_ROOT) | Device models |
-| Python 3 with numpy, matplotlib, pytest | Measurements, plots and their tests |
+| Magic, Netgen, KLayout | DRC, LVS and extraction of pwl_exp (run by signoff); KLayout also draws the layout picture |
+| SKY130 (sky130A under PDK_ROOT) | Device models and rule decks |
+| Python 3 with numpy, matplotlib, pytest, gdstk | Measurements, plots, the layout script and the tests |
 
 ## 5. Ports
 
@@ -117,19 +161,26 @@ The top cell `kosvane` (cells/kosvane.spice) has these ports, in this order.
 | Path | Contents |
 |---|---|
 | cells/ | One subcircuit a file for bias, tia, pwl_exp, vga, outamp, detector and erramp, and the top cell kosvane |
-| benches/ | The ngspice decks of the benches, the fixture around the channel and the resonator model |
-| kosvane/ | measure.py (per-cycle amplitude, THD, settling, overshoot, ripple), gmid.py, plot.py |
-| signoff/ | kosvane.toml, the locked kosvane.limits.toml and the pending list |
-| tests/ | pytest tests of the measurements; tests/cases/ holds the garbled inputs and their generator |
-| doc/ | The design review record and design notes |
+| layout/ | pwl_exp.py, the gdstk drawing of pwl_exp, and picture.py, which renders it |
+| benches/ | The ngspice decks of the benches, the fixture and channel around the DUT, the resonator model, and benches/corners/ for the long runs |
+| kosvane/ | measure.py (per-cycle amplitude, THD, settling, overshoot, ripple, recovery), corners.py, gmid.py, plot.py |
+| signoff/ | kosvane.toml and pwl_exp.toml, their locked limits files and the pending list |
+| tests/ | pytest tests of the measurements; tests/cases/ holds the garbled inputs and their generator; tests/faults/ the planted faults |
+| doc/ | The design review record, the corner runs, design notes and plots |
 
 ## 7. Known behaviour
 
-After an upward step of about 10 dB the detector charges the hold capacitor at
-once and releases it only by its droop of about 3 ms, while the error amplifier
-drives the gain towards its floor. The output then stays low for several
-milliseconds before it recovers. The specification bounds the settling of
-downward steps and the response to 2 dB steps, both met; the loop and
-loop_stability benches join their levels by downward steps for that reason.
-The bench pwl_law, the law of pwl_exp alone, is used by no row and runs with
-`signoff sim signoff/kosvane.toml pwl_law`.
+The loop is bounded in time from every state that a bench reaches: a 1 ms
+supply ramp, enable, a 20 dB upward step and the return of a missing input, each
+within 1.6 ms at every corner. The release of CH acts on upward steps of 2 dB
+and more; in a run with the resonator retuned to 10 kHz (Q 10) the levels of
+2 dB steps at tt and ss_cold regulated within 0.3 % of each other.
+
+After vdd drops to 0 V for 100 us and returns, reset does not rise again, so CH
+and CL are not reset; the output then regulates through the release and the
+clamp, 2.6 ms after the ramp at tt. The ramp hold of reset acts on ramps faster
+than about 1.2 to 2 V/ms; slower ramps fall back on the level trip and the
+release.
+
+The bench pwl_law, the law of pwl_exp alone, is the row of signoff/pwl_exp.toml
+and also runs with `signoff sim signoff/kosvane.toml pwl_law`.
