@@ -78,7 +78,7 @@ XIS2N delay_hold supply_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 
 * the outputs rising with vdd charged CH through Cd. While reset is high, a
 * rising vdd therefore also holds delay: XCRR passes C dvdd/dt into the diode
 * XMRR, and XMRK, a hundred times wider, sinks more than XMD1's 80 nA above
-* about 0.4 V/ms. reset then falls about 130 us after a fast ramp ends. Once
+* about 0.4 V/ms. reset then falls 95 to 115 us after a 10 us ramp ends. Once
 * reset has fallen XMRW is off, so supply ripple cannot reach delay.
 * 2 pF
 XCRR  vdd    ramp   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -90,11 +90,11 @@ XMc   ictrl vcas  dr   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 
 * ---------------------------------------------------------------- CL clamp
 * A replica of XMr, XMc and R1 at 1/16 of the current carries ictrl/16
 * whenever CL is up, so it follows the corner as XMr does. Its copy is
-* compared at qc with 1 uA from the ib diode: below 13.5 uA (ff_hot) to
-* 14.8 uA (ss_cold) of ictrl the reference holds qc near vss and the clamp is
+* compared at qc with 1 uA from the ib diode: below 13.7 uA (ff_hot) to
+* 14.9 uA (ss_cold) of ictrl the reference holds qc near vss and the clamp is
 * off; above, XMqn takes the excess and XMqk returns it as a sink on CL, which
 * then stops within about 0.1 V. ff_hot at 40 nA needs 10.9 uA, where the
-* clamp sinks 0.1 nA. With no input CL stops at 1.03 to 1.32 V instead of the
+* clamp sinks 26 pA. With no input CL stops at 1.04 to 1.33 V instead of the
 * OTA's rail near 1.7 V, so the gain unwinds within 0.1 to 0.3 ms.
 * replica of XMr, W 20/16
 XMq   qr    cl    qs   vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -123,8 +123,10 @@ XMqm  qc    qp    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 * reference, 1 uA: two XMib units in series, half its current in its model bin
 XMqr1 qc    ib    qm   vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqr2 qm    ib    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* excess above the reference, off while the reference holds qc at vss
-XMqn  qc    qc    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* excess above the reference, off while the reference holds qc near vss;
+* W/L 0.18, so that at the 0.1 V that qc keeps below the clamp, XMqk leaks
+* only tens of picoamperes at 105 C
+XMqn  qc    qc    vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78
 * sink on CL, 1:1
-XMqk  cl    qc    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqk  cl    qc    vss  vss sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78
 .ends erramp
