@@ -28,7 +28,7 @@ Xerr   vdd 0 vset hold ibe reset ictrl erramp
 .control
 set num_threads=1
 save v(hold) v(xerr.cl) v(xrel.cout) @m.xrel.xmrl.msky130_fd_pr__nfet_01v8[id]
-dc vhold 0.065 0.11 0.0001
+dc vhold 0.065 0.11 0.0002
 let irel = @m.xrel.xmrl.msky130_fd_pr__nfet_01v8[id]
 let hold_mv = 1000 * (v(hold) - 0.075)
 let half = 0.5 * vecmax(irel)
