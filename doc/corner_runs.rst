@@ -41,6 +41,10 @@ its schematic by letter.
      - Commit 884b760: vcm at 3/5 of vdd (section 6), pwl_exp extracted, the
        other blocks schematic
      - 2026-12-23, from 01:12 UTC
+   * - C
+     - Commit a562a89 (comment changes only in cells/bias.spice): every
+       round 2 repair, pwl_exp extracted, the other blocks schematic
+     - 2026-12-23, from 02:46 UTC (section 9)
 
 The benches of A are those of commit 570961a (mismatch: f657686); the
 uncommitted change to cells/pwl_exp.spice in the tree during A touched its
@@ -934,3 +938,46 @@ The failures met in these runs follow; each has a design note, named below.
   power) are judged at the crossings too; the crossing table leaves them out.
 - `-j` bounds one invocation only; the four-run bound holds because each
   target runs one invocation at a time.
+
+9. Round 2 circuits
+===================
+
+The targets were run again on set C. `make erramp-range` took 113 s wall on
+4 cores and `make crossings` 347 s.
+
+The error amplifier's range on set C follows (`make erramp-range`). The CL
+clamp engages above 13.7 uA of ictrl and is idle at every point.
+
+=======  ==========  =========  ===========================  ==========  =========  ========  =====
+Corner   Input (nA)  V(CL) (V)  Margin to 0.15 or 1.3 V (V)  ictrl (uA)  ipwl (uA)  Out (mV)  Range
+=======  ==========  =========  ===========================  ==========  =========  ========  =====
+ss_cold  400         0.713      0.563                        2.359       0.385      154.5     met
+ss_cold  40          0.981      0.319                        7.941       3.569      154.3     met
+ff_hot   400         0.657      0.507                        4.691       1.341      153.3     met
+ff_hot   40          0.941      0.359                        11.775      11.166     152.6     met
+=======  ==========  =========  ===========================  ==========  =========  ========  =====
+
+Every crossing figure of set C met its row (`make crossings`), as the table
+below shows.
+
+=========================  =====================  ===========  ============  ===========  ==============  ==============  ========  ======  =============
+Figure                     Row                    Limit        ss_cold_1v89  ff_hot_1v71  ss_cold_rc_low  ff_hot_rc_high  sf        fs      Status
+=========================  =====================  ===========  ============  ===========  ==============  ==============  ========  ======  =============
+tia_stability.pm_deg       tia_phase_margin       at least 55  87.24         70.62        75.69           81.63           79.52     77.2    met
+detector_stability.pm_deg  detector_phase_margin  at least 45  87.94         88.34        87.08           88.94           88.11     89.69   met
+pwl_law.fit_err_db         pwl_law                at most 1.5  0.9653        0.8741       1.001           0.8382          0.6893    1.072   met
+pwl_law.span_db                                                33.89         31.25        34.29           30.95           30.69     33.96   no row
+vga_law.fit_err_db         vga_law_error          at most 1.5  0.3323        0.4577       0.5063          0.1904          0.2298    0.6021  met
+vga_law.span_db            vga_law_span           at least 26  35.94         31.48        35.15           32.15           31.87     34.57   met
+startup.bias_min_pct       startup                at least 90  96.95         97.74        96.54           98.53           97.27     97.58   met
+loop.out_120_mv            function               135 to 165   154.6         152.9        154.9           152.7           153.9     154     met
+loop.reg_err_db            regulation             at most 1    0.006971      0.04686      0.009096        0.05471         0.008519  0.0105  met
+loop.reg_err_db            regulation_tight       at most 0.5  0.006971      0.04686      0.009096        0.05471         0.008519  0.0105  met (stretch)
+loop.power_uw                                                  217.5         311.6        259.7           250.6           253.2     254.1   no row
+thd.thd_400_dbc            thd_400na              at most -36  -40.07        -49.56       -50.75          -47.71          -50.36    -49.8   met
+thd.amp_400_mv             function band          135 to 165   154.7         153.8        155             153.1           154.1     154.2   met
+thd.thd_40_dbc             thd_40na               at most -36  -53.09        -58.36       -55.53          -54.06          -54.47    -56.47  met
+thd.amp_40_mv              function band          135 to 165   154.5         152.4        154.7           152.6           153.8     153.9   met
+=========================  =====================  ===========  ============  ===========  ==============  ==============  ========  ======  =============
+
+MISMATCH_C

@@ -256,7 +256,7 @@ behavioural model of the loop. The findings and what was built follow.
        to 1.08 V of full scale, and takes at least 0.5 ms to unwind.
      - Moderate
      - A clamp of CL from a 1/16 replica of the V-to-I output compared with 1 uA
-       from the ib diode, engaging at 13.5 to 14.8 uA of ictrl against 10.9 uA
+       from the ib diode, engaging at 13.7 to 14.9 uA of ictrl against 10.9 uA
        needed at ff_hot and 40 nA.
      - recovery_input (row recovery_no_input) at every corner; loop at ff_hot, 40
        nA.

@@ -174,7 +174,12 @@ The loop is bounded in time from every state that a bench reaches: a 1 ms
 supply ramp, enable, a 20 dB upward step and the return of a missing input, each
 within 1.6 ms at every corner. The release of CH acts on upward steps of 2 dB
 and more; in a run with the resonator retuned to 10 kHz (Q 10) the levels of
-2 dB steps at tt and ss_cold regulated within 0.3 % of each other.
+2 dB steps at tt and ss_cold regulated within 0.3 % of each other. Once hold
+is inside the release's dead band only the droop lowers it, and the output
+dips by up to about 14 % below its final value before it settles. For the 6 dB
+upward steps that dip lies near the edge of the 10 % band, so t_up_high_ms
+moves between about 0.7 and 1.5 ms at tt with changes that leave the regulated
+state unchanged.
 
 After vdd drops to 0 V for 100 us and returns, reset does not rise again, so CH
 and CL are not reset; the output then regulates through the release and the
