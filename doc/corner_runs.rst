@@ -980,4 +980,50 @@ thd.thd_40_dbc             thd_40na               at most -36  -53.09        -58
 thd.amp_40_mv              function band          135 to 165   154.5         152.4        154.7           152.6           153.8     153.9   met
 =========================  =====================  ===========  ============  ===========  ==============  ==============  ========  ======  =============
 
-MISMATCH_C
+`make mismatch-corners` on set C took 2047 s wall on 4 cores. It ran on the
+cells of commit 67f2631, before the CL clamp's sink was resized (the clamp is
+idle in every window of this bench). The statistics of the 30 samples at
+ss_cold follow, beside the run without mismatch.
+
+=======================  ===========  ======  =====  ======  ======
+Figure                   No mismatch  Mean    Sigma  Min     Max
+=======================  ===========  ======  =====  ======  ======
+Out at 400 nA (mV)       154.54       154.95  4.38   144.69  166.03
+Out at 40 nA (mV)        154.29       154.38  3.83   144.93  164.65
+THD at 400 nA (dBc)      -40.17       -35.97  3.66   -40.47  -27.51
+THD at 40 nA (dBc)       -52.36       -41.14  5.69   -51.17  -28.42
+VGA gain at 400 nA (dB)  -11.63       -11.42  0.48   -12.37  -10.11
+ictrl at 400 nA (uA)     2.36         2.30    0.31   1.67    2.72
+=======================  ===========  ======  =====  ======  ======
+
+The counts at ss_cold follow. The target exits 1 on them.
+
+=============================================================  =======
+Count                                                          Samples
+=============================================================  =======
+runs failed                                                    0
+outside 135 to 165 mV at 40 or 400 nA                          1
+THD at 400 nA above -36 dBc                                    12
+THD at 40 nA above -36 dBc                                     6
+wrong branch at 400 nA (gain negative, or ictrl under 0.1 uA)  0
+envelope moving more than 1 % across the window                0
+=============================================================  =======
+
+Every sample regulated on the working branch, and every window had settled. At
+ss_cold THD under mismatch is worse than on set B: 12 samples miss -36 dBc at
+400 nA (worst -27.5 dBc) and 6 at 40 nA (worst -28.4 dBc), and one sample reads
+166.0 mV at 400 nA, above the function band. The causes named in section 3, the
+quad's pair offsets and outamp's gate offset, are not addressed by the round 2
+repairs, and the case stays open in signoff/pending. The statistics at ff_hot
+follow; there every sample met every limit.
+
+=======================  ===========  ======  =====  ======  ======
+Figure                   No mismatch  Mean    Sigma  Min     Max
+=======================  ===========  ======  =====  ======  ======
+Out at 400 nA (mV)       153.30       153.67  3.48   143.32  163.79
+Out at 40 nA (mV)        152.61       152.84  3.42   142.69  162.60
+THD at 400 nA (dBc)      -58.94       -52.64  5.51   -65.99  -43.66
+THD at 40 nA (dBc)       -58.91       -49.80  5.64   -59.46  -39.55
+VGA gain at 400 nA (dB)  -9.50        -9.41   0.27   -9.84   -8.89
+ictrl at 400 nA (uA)     4.69         4.68    0.22   4.34    5.17
+=======================  ===========  ======  =====  ======  ======

@@ -472,8 +472,9 @@ level was held high by the release (finding 21).
 
 The cases below are open and stand in signoff/pending with their figures.
 
-- THD at 400 nA under mismatch at ss_cold: on the first-cut loop with vcm at
-  3/5 of vdd, 15 of 30 samples exceed -36 dBc, worst -28.5 dBc (doc/corner_runs.rst).
+- THD under mismatch at ss_cold: with every repair in, 12 of 30 samples
+  exceed -36 dBc at 400 nA (worst -27.5 dBc) and 6 at 40 nA (worst
+  -28.4 dBc), and one sample reads 166.0 mV (doc/corner_runs.rst, section 9).
   The causes are the quad's pair offsets, scaled by Itail / ipwl of about 23 at
   400 nA, and outamp's gate offset after reset.
 - The DC of the outamp gates over seconds, set by leakage against the
