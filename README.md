@@ -43,16 +43,15 @@ The table below gives the worst figure of each row over the corners tt
 ff_hot (ff, 1.89 V, 105 C, low). Every channel figure is simulated with pwl_exp
 extracted from its drawing (Magic, capacitance only) and the other blocks from
 their netlists in cells/, with estimated wire loads on the nets between blocks.
-The figures were made by `signoff run signoff/kosvane.toml -j 4`, run on commit
-49e49b5 on 2026-12-23 (22 minutes on a shared 8-core machine); that run ended
-at SIGNOFF FAIL only because signoff/pending still named the no-input recovery
-row, which it met. The rows of the project's own are marked so.
+The figures were made by `signoff run signoff/kosvane.toml` in `.ci/run` on a
+clean clone of commit 467c16a on 2026-12-23, which ended at SIGNOFF OPEN with only
+model_agreement open. The rows of the project's own are marked so.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_tt: output peak at 120 nA, typical | 142.5 to 157.5 mV | 153.98 mV | tt | met |
-| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.04 to 154.37 mV | all | met |
-| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.025 dB | ff_hot | met |
+| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.17 to 154.37 mV | all | met |
+| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.015 dB | ff_hot | met |
 | vga_law_error: largest error from the fitted line | at most 1.5 dB | 0.43 dB | ff_hot | met |
 | vga_law_span: span of the fitted line | at least 26 dB | 31.15 dB | ff_hot | met |
 | mismatch_sigma: output sigma, 30 samples | at most 7.5 mV | 3.39 mV | tt | met |
@@ -68,15 +67,15 @@ row, which it met. The rows of the project's own are marked so.
 | loop_limit_cycle: envelope ripple | at most 1 % | 0.45 % | ff_hot | met |
 | startup: every tail current after ramps and enable, whole channel | at least 90 % | 96.7 % | ss_cold | met |
 | model_agreement | at most 3 % | none | | open: no model bench yet |
-| regulation_tight (stretch) | at most 0.5 dB | 0.025 dB | ff_hot | met |
-| drift (stretch) | at most 2 % | 0.77 % | tt | met |
+| regulation_tight (stretch) | at most 0.5 dB | 0.015 dB | ff_hot | met |
+| drift (stretch) | at most 2 % | 0.71 % | tt | met |
 | thd_400na_mismatch (own): every one of 30 samples | at most -36 dBc | -37.2 dBc | tt, sample 16 | met |
 | output_balance (own): outp against outn, 10 to 50 kHz | at most 1 % | 0.010 % | tt | met |
-| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.6 to 154.5 mV | all | met |
+| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.9 to 154.5 mV | all | met |
 | recovery_ramp (own): after a 1 ms supply ramp | at most 3 ms | 1.35 ms | ff_hot | met |
-| recovery_no_input (own): 3 ms without input, then 40 nA | at most 3 ms | 1.53 ms | tt | met |
-| recovery_up20 (own): 40 to 400 nA | at most 3 ms | 1.50 ms | tt | met |
-| recovery_up_high, recovery_up_low (own): 200 to 400, 40 to 80 nA | at most 3 ms | 1.37 ms | tt | met |
+| recovery_no_input (own): 3 ms without input, then 40 nA | at most 3 ms | 1.64 ms | tt | met |
+| recovery_up20 (own): 40 to 400 nA | at most 3 ms | 1.52 ms | tt | met |
+| recovery_up_high, recovery_up_low (own): 200 to 400, 40 to 80 nA | at most 3 ms | 1.38 ms | ff_hot | met |
 | thd_400na_ff_low_supply (own): ff_hot at 1.71 V | at most -36 dBc | -49.6 dBc | ff_hot, 1.71 V | met |
 | reset_trip (own): vdd of the supply-good trip | at most 1.6 V | 1.40 V | ss_cold | met |
 | release_dead_band (own): release threshold above vset | 5 to 16 mV | 9.9 to 12.2 mV | all | met |
@@ -115,7 +114,9 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 | `make sim` | Runs the loop bench at typical and writes build/sim/loop_tt.png, the output and its per-cycle amplitude |
 | `make test` | Draws pwl_exp, runs the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-CI_TIME
+The last clean run of `.ci/run` on 8 cores, with an empty HOME, took 14 minutes
+25 seconds, of which `make test` took 865 s; the sign-off runs hold about
+104 CPU minutes.
 
 The targets below run outside CI. Their results, failures included, are
 recorded in doc/corner_runs.rst.
@@ -172,7 +173,7 @@ The top cell `kosvane` (cells/kosvane.spice) has these ports, in this order.
 
 The loop is bounded in time from every state that a bench reaches: a 1 ms
 supply ramp, enable, a 20 dB upward step and the return of a missing input, each
-within 1.6 ms at every corner. The release of CH acts on upward steps of 2 dB
+within 1.7 ms at every corner. The release of CH acts on upward steps of 2 dB
 and more; in a run with the resonator retuned to 10 kHz (Q 10) the levels of
 2 dB steps at tt and ss_cold regulated within 0.3 % of each other. Once hold
 is inside the release's dead band only the droop lowers it, and the output
