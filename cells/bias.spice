@@ -77,9 +77,12 @@ XIS2N delay_hold supply_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 
 * The trip alone leaves most of a 1 ms ramp after reset at ff_hot and tt, and
 * the outputs rising with vdd charged CH through Cd. While reset is high, a
 * rising vdd therefore also holds delay: XCRR passes C dvdd/dt into the diode
-* XMRR, and XMRK, a hundred times wider, sinks more than XMD1's 80 nA above
-* about 0.4 V/ms. reset then falls 95 to 115 us after a 10 us ramp ends. Once
-* reset has fallen XMRW is off, so supply ripple cannot reach delay.
+* XMRR, and XMRK, of a hundred times its W/L, sinks it multiplied. Their L
+* differ, so the copy carries only 15 to 50 times the diode's current over
+* process and temperature, and it outsinks XMD1's 80 nA above about 1.2 to
+* 2 V/ms, short of a 1 ms ramp at sf and -40 C. reset falls 95 to 115 us
+* after a 10 us ramp ends. Once reset has fallen XMRW is off, so supply
+* ripple cannot reach delay.
 * 2 pF
 XCRR  vdd    ramp   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * diode, weak inversion at a few nA

@@ -4,7 +4,7 @@
 * Wire loads are estimates of 0.1 fF per um of routing: 200 um between
 * neighbouring blocks (20 fF) and 500 um for the bias and enable nets (50 fF).
 * pwl_exp is simulated extracted; its netlist carries the wiring of ictrl,
-* ipwl and ib_pwl (39, 28 and 22 fF), so those nets have no estimate here.
+* ipwl and ib_pwl, so those nets have no estimate here.
 
 .subckt kosvane vdd vss iin ibias vset en outp outn
 
