@@ -1,0 +1,291 @@
+# ---------------------------------------------------------------------------
+# blocks.py: block runs in ngspice and the model parameters they give
+# ---------------------------------------------------------------------------
+"""Block runs for the model, one deck a block under benches/model/.
+
+Each deck includes `header.spice` and `cells.spice`; a run copies it into its
+folder with those two lines pointing at the corner's header and netlist, runs
+ngspice there, and reads what the deck wrote. Every reader raises
+BlockError on a missing, garbled or unsettled result.
+"""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from kosvane import measure, model
+from kosvane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+VSET = 0.075
+DETECTOR_REFERENCE_AMPLITUDE = 0.077
+# ipwl sink of each outamp setting (benches/model/outamp.sp)
+OUTAMP_SINKS = (0.7e-6, 2.5e-6, 6.5e-6)
+# frequency and source amplitude of each detector run (benches/model/detector.sp)
+DETECTOR_RUNS = ((20e3, 0.070), (20e3, 0.078), (20e3, 0.086), (10e3, 0.078), (50e3, 0.078))
+SETTLED = 1e-3
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|could not find include|undefined parameter|no such variable|"
+                    r"can't evaluate|wrong format", re.I | re.M)
+
+
+class BlockError(ValueError):
+    """A block run that failed or wrote results that cannot be read."""
+
+
+# ---------------------------------------------------------------- running decks
+@dataclass(frozen=True)
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def deck_text(name, corner):
+    source = DECKS / f"{name}.sp"
+    if not source.is_file():
+        raise BlockError(f"{source}: no such deck")
+    lines = source.read_text().splitlines()
+    found = {"header": False, "cells": False}
+    for index, line in enumerate(lines):
+        if line.strip() == ".include header.spice":
+            lines[index] = f'.include "{corner.header}"'
+            found["header"] = True
+        elif line.strip() == ".include cells.spice":
+            lines[index] = f'.include "{corner.netlist}"'
+            found["cells"] = True
+    missing = [key for key, value in found.items() if not value]
+    if missing:
+        raise BlockError(f"{source}: no .include line for {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def start(name, corner):
+    """Start one deck in the corner's folder; returns the process and its log path."""
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(deck_text(name, corner))
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish(name, process, log):
+    """Wait for a deck and return its log, or raise BlockError if it failed."""
+    code = process.wait()
+    text = Path(log).read_text(errors="replace")
+    errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
+    if code != 0 or errors:
+        raise BlockError(f"{name}: ngspice exit {code}; {errors[:3]}")
+    return text
+
+
+def run(name, corner):
+    process, log = start(name, corner)
+    return finish(name, process, log)
+
+
+# ---------------------------------------------------------------- readers
+def _table(path, names):
+    try:
+        return measure.read_wrdata(path, names)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+
+
+def _echoed(text, key, count):
+    """Numbers of the lines that start with `key`, each with `count` of them."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != key:
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise BlockError(f"not a number in: {line.strip()[:80]}") from None
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise BlockError(f"expected {count} numbers in: {line.strip()[:80]}")
+        rows.append(values)
+    if not rows:
+        raise BlockError(f"no '{key}' line in the log")
+    return np.array(rows)
+
+
+def _cycles(data, name, frequency, cycles):
+    """Per-cycle amplitude of the last `cycles` whole cycles and of the cycles before them."""
+    stop = data["t"][-1]
+    period = 1 / frequency
+    try:
+        _, last = measure.cycle_amplitudes(data["t"], data[name], frequency, stop - cycles * period, stop)
+        _, before = measure.cycle_amplitudes(data["t"], data[name], frequency,
+                                             stop - 2 * cycles * period, stop - cycles * period)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+    return float(last.mean()), float(before.mean())
+
+
+def _settled(label, last, before, tolerance=SETTLED):
+    if abs(last - before) > tolerance * abs(last):
+        raise BlockError(f"{label} still moves: {before:.6g} then {last:.6g}")
+    return last
+
+
+def read_pwl(folder):
+    data = _table(Path(folder) / "pwl.txt", ["control", "output"])
+    return model.fit_pwl(data["control"], data["output"])
+
+
+def read_vga(folder, text):
+    rows = _echoed(text, "gain", 10)
+    current = rows[:, 0]
+    if np.any(np.diff(current) <= 0):
+        raise BlockError("VGA: ipwl does not rise along the sweep")
+    gains = rows[:, 3:6].T
+    if np.any(gains <= 0):
+        raise BlockError("VGA: a gain is not positive")
+    currents, inputs, outputs = [], [], []
+    for index in range(5):
+        data = _table(Path(folder) / f"vga_dc_{index}.txt", ["output", "ipwl"])
+        currents.append(float(np.mean(data["ipwl"])))
+        inputs.append(data["t"])
+        outputs.append(data["output"] - np.interp(0.0, data["t"], data["output"]))
+    return model.Vga(current, (10e3, 20e3, 50e3), gains, tuple(currents), tuple(inputs), tuple(outputs))
+
+
+def read_outamp(folder, text):
+    pairs = _echoed(text, "pair", 3)
+    if np.any(pairs[:, 2] <= 0) or np.any(pairs[:, 1] <= 0):
+        raise BlockError("outamp: pair gm or current not positive")
+    gains, shares = [], []
+    for index in range(len(OUTAMP_SINKS)):
+        data = _table(Path(folder) / f"outamp_{index}.txt", ["vga", "positive", "output"])
+        vga = _settled(f"outamp run {index}, VGA output", *_cycles(data, "vga", 20e3, 5))
+        output = _settled(f"outamp run {index}, output", *_cycles(data, "output", 20e3, 5))
+        positive = _settled(f"outamp run {index}, outp", *_cycles(data, "positive", 20e3, 5))
+        gains.append(output / vga)
+        shares.append(positive / output)
+    gm_over_id = float(np.mean(pairs[:, 1] / pairs[:, 2]))
+    return model.Outamp(OUTAMP_SINKS, tuple(gains), tuple(shares), gm_over_id)
+
+
+def _fit_network(frequency, ratio):
+    """Divider and corner of Cd against Rd and the input capacitance, from |sense / in|."""
+    def residual(logs):
+        divider, corner = np.exp(logs)
+        shape = (frequency / corner) / np.hypot(1.0, frequency / corner)
+        return np.log(divider * shape) - np.log(ratio)
+
+    fit = optimize.least_squares(residual, np.log([0.99, 1.3e3]))
+    divider, corner = np.exp(fit.x)
+    return float(divider), float(corner), float(np.max(np.abs(residual(fit.x))))
+
+
+def read_detector(folder):
+    folder = Path(folder)
+    network = _table(folder / "detector_ac.txt", ["ratio", "phase"])
+    if np.any(network["ratio"] <= 0):
+        raise BlockError("detector: input network ratio not positive")
+    divider, corner, _ = _fit_network(network["t"], network["ratio"])
+    runs = []
+    for index, (frequency, _) in enumerate(DETECTOR_RUNS):
+        data = _table(folder / f"detector_{index}.txt", ["input", "hold"])
+        amplitude = _settled(f"detector run {index}, input", *_cycles(data, "input", frequency, 10))
+        period = 1 / frequency
+        stop = data["t"][-1]
+        held = []
+        for begin in (stop - 20 * period, stop - 10 * period):
+            inside = (data["t"] >= begin) & (data["t"] <= begin + 10 * period)
+            if np.count_nonzero(inside) < 100:
+                raise BlockError(f"detector run {index}: too few points")
+            held.append(float(np.mean(data["hold"][inside])))
+        _settled(f"detector run {index}, held mean", held[1], held[0])
+        inside = data["t"] >= stop - 10 * period
+        hold = data["hold"][inside]
+        # peak and trough of each of the last ten cycles
+        peaks, troughs = [], []
+        for cycle in range(10):
+            begin = stop - (10 - cycle) * period
+            window = (data["t"] >= begin) & (data["t"] < begin + period)
+            peaks.append(data["hold"][window].max())
+            troughs.append(data["hold"][window].min())
+        peak, trough, mean = float(np.mean(peaks)), float(np.mean(troughs)), float(np.mean(hold))
+        if not trough < mean < peak:
+            raise BlockError(f"detector run {index}: held level has no droop ripple")
+        runs.append((frequency, amplitude, peak, trough, mean))
+    reference = [run for run in runs if run[0] == 20e3]
+    droop_rate = float(np.mean([(peak - trough) * frequency for frequency, _, peak, trough, _ in reference]))
+    fraction = float(np.mean([(peak - mean) / (peak - trough) for _, _, peak, trough, mean in reference]))
+    draft = model.Detector(divider, corner, droop_rate, fraction, (20e3,), (0.0,))
+    offsets = [(frequency, amplitude, draft.network(frequency) * amplitude - peak)
+               for frequency, amplitude, peak, _, _ in runs]
+    at_reference = np.array([(amplitude, offset) for frequency, amplitude, offset in offsets if frequency == 20e3])
+    slope, intercept = np.polyfit(at_reference[:, 0], at_reference[:, 1], 1)
+    by_frequency = {}
+    for frequency, amplitude, offset in offsets:
+        shifted = offset - slope * (amplitude - DETECTOR_REFERENCE_AMPLITUDE)
+        by_frequency.setdefault(frequency, []).append(shifted)
+    frequencies = tuple(sorted(by_frequency))
+    values = tuple(float(np.mean(by_frequency[frequency])) for frequency in frequencies)
+    return model.Detector(divider, corner, droop_rate, fraction, frequencies, values,
+                          float(slope), DETECTOR_REFERENCE_AMPLITUDE)
+
+
+def read_tia(folder):
+    folder = Path(folder)
+    response = _table(folder / "tia_ac.txt", ["magnitude", "phase"])
+    noise = _table(folder / "tia_noise.txt", ["density"])
+    if np.any(noise["density"] < 0):
+        raise BlockError("TIA: negative noise density")
+    if np.any(response["magnitude"] <= 0):
+        raise BlockError("TIA: a transimpedance is not positive")
+    return model.Tia(response["t"], response["magnitude"], noise["t"], noise["density"])
+
+
+def read_erramp(folder, text):
+    data = _table(Path(folder) / "erramp_dc.txt", ["control", "integrator"])
+    hold, control, integrator = data["t"], data["control"], data["integrator"]
+    echoed = _echoed(text, "erramp", 3)[-1]
+    hold_mid, control_mid, gm_over_cl = echoed
+    if abs(control_mid - 5e-6) > 0.05e-6 or gm_over_cl <= 0:
+        raise BlockError(f"erramp: operating point at {control_mid * 1e6:.4g} uA, gm/CL {gm_over_cl:.4g}")
+    order = np.argsort(control)
+    if not control.min() < 5e-6 < control.max():
+        raise BlockError("erramp: the sweep does not cross 5 uA")
+    index = int(np.argmin(np.abs(control - 5e-6)))
+    low, high = max(index - 2, 0), min(index + 2, len(hold) - 1)
+    dc_gain = -(integrator[high] - integrator[low]) / (hold[high] - hold[low])
+    span = (control >= 1e-6) & (control <= 12e-6)
+    if np.count_nonzero(span) < 5 or dc_gain <= 0:
+        raise BlockError("erramp: too few points in the control range or no gain")
+    resistance = float(np.polyfit(control[span], integrator[span], 1)[0])
+    offset = float(np.interp(5e-6, control[order], hold[order])) - VSET
+    return model.Erramp(offset, float(dc_gain), resistance, float(gm_over_cl))
+
+
+# ---------------------------------------------------------------- all blocks
+def build(corner):
+    """Run every block deck at the corner and return the channel model and its fit errors."""
+    pwl, pwl_error = read_pwl(_ran("pwl", corner))
+    vga = read_vga(corner.folder, run("vga", corner))
+    outamp = read_outamp(corner.folder, run("outamp", corner))
+    run("detector", corner)
+    detector = read_detector(corner.folder)
+    run("tia", corner)
+    tia = read_tia(corner.folder)
+    erramp = read_erramp(corner.folder, run("erramp", corner))
+    channel = model.Channel(tia, pwl, vga, outamp, detector, erramp, VSET)
+    return channel, {"pwl_fit_db": pwl_error}
+
+
+def _ran(name, corner):
+    run(name, corner)
+    return corner.folder
