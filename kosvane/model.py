@@ -137,8 +137,12 @@ class Vga:
     transfer_inputs: tuple = ()
     transfer_outputs: tuple = ()
 
+    def __post_init__(self):
+        curves = tuple(PchipInterpolator(self.current, row, extrapolate=True) for row in self.gains)
+        object.__setattr__(self, "_curves", curves)
+
     def gain(self, ipwl, frequency):
-        values = [float(PchipInterpolator(self.current, row, extrapolate=True)(ipwl)) for row in self.gains]
+        values = [float(curve(ipwl)) for curve in self._curves]
         return float(np.interp(frequency, self.frequencies, values))
 
     def transfer(self, ipwl, amplitude, phase):
@@ -273,7 +277,7 @@ class Channel:
         high = self.error(level, frequency, self.control_max)
         if low < 0 < high:
             control = optimize.brentq(lambda value: self.error(level, frequency, value),
-                                      0.0, self.control_max, xtol=1e-12)
+                                      0.0, self.control_max, xtol=1e-18, rtol=1e-14)
             regulated = True
         else:
             control = 0.0 if low >= 0 else self.control_max
@@ -297,7 +301,12 @@ class Channel:
         return 1.0 / (self.erramp.integrator / self.erramp.resistance * slope)
 
     def settling_time(self, old, new, frequency, band=0.1):
-        """Small-signal time from a step old -> new to the last exit from the band about the final amplitude."""
+        """Time from a step old -> new to the last exit from the band about the final amplitude.
+
+        Small-signal: the loop is linearised at the final level. For a 6 dB
+        step the error function is bent (it is linear in amplitude, not in
+        dB), so the true first-order loop takes longer than this.
+        """
         return first_order_settling(self.time_constant(new, frequency), 20 * math.log10(new / old), band)
 
     def spectrum(self, level, frequency, harmonics=9, points=512):
