@@ -64,7 +64,7 @@ CROSSINGS      := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 CROSSING_BENCH := tia_stability detector_stability pwl_law vga_law startup loop thd
 TIMED          := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
-.PHONY: corners-top mismatch-corners erramp-range crossings
+.PHONY: corners-top mismatch-corners erramp-range crossings model
 
 # fixture and top cell with meters on ictrl and ipwl, and the commit run
 corners-top: layout venv
@@ -88,6 +88,15 @@ crossings: corners-top
 	$(TIMED) $(CORNERS_SIM) $(CROSSING_BENCH) --corner $(CROSSINGS) \
 	  --out build/corners_crossings -j $(CORES) || status=1; \
 	$(PYTHON) -m kosvane.corners crossings build/corners_crossings || status=1; exit $$status
+
+# model sweeps at tt, ss_cold and ff_hot and its mismatch budget at tt;
+# reads the mismatch bench's sigma from the last `make test`
+model: layout venv
+	@status=0; \
+	$(TIMED) $(CORNERS_SIM) model_sweeps --corner tt,ss_cold,ff_hot --out build/model_sweeps -j $(CORES) || status=1; \
+	$(TIMED) $(CORNERS_SIM) model_mismatch --corner tt --samples 30 --out build/model_mismatch -j $(CORES) || status=1; \
+	$(PYTHON) -m kosvane.sweeps build/model_sweeps build/model_mismatch doc/model_results.rst \
+	  --run "make model on commit $$(git rev-parse --short HEAD)" || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -158,7 +158,11 @@ def read_vga(folder, text):
         currents.append(float(np.mean(data["ipwl"])))
         inputs.append(data["t"])
         outputs.append(data["output"] - np.interp(0.0, data["t"], data["output"]))
-    return model.Vga(current, (10e3, 20e3, 50e3), gains, tuple(currents), tuple(inputs), tuple(outputs))
+    wide = _table(Path(folder) / "vga_wide.txt", ["response"])
+    if np.any(wide["response"] <= 0):
+        raise BlockError("VGA: a gain of the wide .ac is not positive")
+    return model.Vga(current, (10e3, 20e3, 50e3), gains, tuple(currents), tuple(inputs), tuple(outputs),
+                     wide["t"], wide["response"])
 
 
 def read_outamp(folder, text):

@@ -136,6 +136,8 @@ class Vga:
     transfer_currents: tuple = ()
     transfer_inputs: tuple = ()
     transfer_outputs: tuple = ()
+    response_frequency: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    response: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
     def __post_init__(self):
         curves = tuple(PchipInterpolator(self.current, row, extrapolate=True) for row in self.gains)
@@ -144,6 +146,14 @@ class Vga:
     def gain(self, ipwl, frequency):
         values = [float(curve(ipwl)) for curve in self._curves]
         return float(np.interp(frequency, self.frequencies, values))
+
+    def shape(self, frequency):
+        """Gain against frequency relative to 20 kHz, from the wide .ac at one ipwl."""
+        if len(self.response_frequency) < 2:
+            raise ModelError("VGA: no frequency response")
+        logs = np.log(self.response_frequency)
+        reference = np.interp(np.log(20e3), logs, self.response)
+        return np.interp(np.log(frequency), logs, self.response) / reference
 
     def transfer(self, ipwl, amplitude, phase):
         """Large-signal output of the DC transfer nearest ipwl, normalised to its slope at zero."""
@@ -320,7 +330,10 @@ class Channel:
         return lines[1:harmonics + 1] / lines[1]
 
     def output_noise(self, level, frequency, low=1e3, high=1e6):
-        """RMS output noise from the TIA's .noise through the gain at that level (estimate)."""
+        """RMS output noise from the TIA's .noise through the gain at that level (estimate).
+
+        The VGA's response shapes the band; outamp's own pole, near 1 MHz, is left out.
+        """
         point = self.regulate(level, frequency)
         noise_frequency = np.asarray(self.tia.noise_frequency)
         if len(noise_frequency) < 2:
@@ -328,8 +341,9 @@ class Channel:
         inside = (noise_frequency >= low) & (noise_frequency <= high)
         if np.count_nonzero(inside) < 2:
             raise ModelError("TIA: noise spectrum does not cover the band")
-        gain = self.vga.gain(point.ipwl, frequency) * self.outamp.gain(point.ipwl)
-        density = np.asarray(self.tia.noise_density)[inside] * gain
+        gain = self.vga.gain(point.ipwl, 20e3) * self.outamp.gain(point.ipwl)
+        band = noise_frequency[inside]
+        density = np.asarray(self.tia.noise_density)[inside] * gain * self.vga.shape(band)
         power = np.trapezoid(density ** 2, noise_frequency[inside])
         return float(math.sqrt(power)), point
 

@@ -81,6 +81,7 @@ def parameters(channel):
         "tia_rf_kohm": tia.feedback_resistance / 1e3,
         "tia_20k_kohm": tia.transimpedance(FREQUENCY) / 1e3,
         "pwl_floor_ua": pwl.floor * 1e6,
+        **{f"pwl_breakpoint_{index}_ua": value * 1e6 for index, value in enumerate(pwl.breakpoints[1:], 2)},
         "pwl_full_scale_ua": float(pwl.current(10e-6)) * 1e6,
         "outamp_gain": channel.outamp.gain(2.5e-6),
         "outamp_share": channel.outamp.share(2.5e-6),
@@ -95,6 +96,26 @@ def parameters(channel):
     }
 
 
+def mismatch(corner):
+    """Offsets of detector and erramp and outp's share, for one mismatch sample."""
+    try:
+        outamp = blocks.read_outamp(corner.folder, blocks.run("outamp", corner))
+        blocks.run("detector", corner)
+        detector = blocks.read_detector(corner.folder)
+        erramp = blocks.read_erramp(corner.folder, blocks.run("erramp", corner))
+    except (BlockError, MeasureError, ModelError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    figures = {
+        "detector_offset_mv": detector.offset(FREQUENCY, blocks.DETECTOR_REFERENCE_AMPLITUDE) * 1e3,
+        "erramp_offset_mv": erramp.offset * 1e3,
+        "outamp_share": outamp.share(2.5e-6),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model of the channel against its transistors.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -102,13 +123,17 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--blocks-only", action="store_true",
                         help="block runs and model figures, no channel run")
-    parser.add_argument("--record", help="write the model's sweeps as JSON to this file")
+    parser.add_argument("--record", help="write the model's sweeps as JSON to this file in the run folder")
+    parser.add_argument("--mismatch", action="store_true",
+                        help="only the blocks that mismatch moves: their offsets and outp share")
     args = parser.parse_args(argv)
     if not (args.dir and args.header and args.netlist):
         print("model_bench: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)
         return 2
     corner = blocks.Corner(Path(args.header), Path(args.netlist), Path(args.dir))
     process = None
+    if args.mismatch:
+        return mismatch(corner)
     try:
         if not args.blocks_only:
             process, log = blocks.start("channel", corner)
@@ -126,7 +151,7 @@ def main(argv=None):
                 figures[f"channel_{level}_mv"] = transistors[level] * 1e3
         if args.record:
             from kosvane import sweeps
-            sweeps.record(channel, Path(args.record))
+            sweeps.record(channel, corner.folder / args.record)
     except (BlockError, MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -37,7 +37,8 @@ def flat_tia(transimpedance=250e3):
 def linear_vga(gain_per_ampere=0.6e6):
     current = np.linspace(0, 20e-6, 41)
     gains = np.vstack([gain_per_ampere * current] * 3)
-    return model.Vga(current, (10e3, 20e3, 50e3), gains)
+    frequency = np.array([1e2, 1e7])
+    return model.Vga(current, (10e3, 20e3, 50e3), gains, response_frequency=frequency, response=np.ones(2))
 
 
 def ideal_channel(law=None, integrator=1.2e4, resistance=30e3, **detector):
@@ -178,7 +179,8 @@ def test_linear_blocks_give_no_harmonics_and_tanh_gives_odd_ones():
     channel = ideal_channel()
     inputs = np.linspace(-0.2, 0.2, 81)
     linear = model.Vga(channel.vga.current, channel.vga.frequencies, channel.vga.gains,
-                       (0.0, 20e-6), (inputs, inputs), (inputs, inputs))
+                       (0.0, 20e-6), (inputs, inputs), (inputs, inputs),
+                       channel.vga.response_frequency, channel.vga.response)
     channel = model.Channel(channel.tia, channel.pwl, linear, channel.outamp, channel.detector,
                             channel.erramp, VSET, control_max=20e-6)
     lines = channel.spectrum(120e-9, FREQUENCY)

@@ -69,6 +69,15 @@ while k < count
   let k = k + 1
 end
 
+* frequency response at 4 uA, for the noise bandwidth
+alter isink dc = 4u
+op
+ac dec 10 1k 10meg
+let response = mag((v(vga_outp) - v(vga_outn)) / (v(inp) - v(vcm)))
+wrdata vga_wide.txt response
+destroy all
+setplot const
+
 * large-signal transfer at five ipwl values
 compose levels values 0.5u 2u 4u 6u 8u
 let k = 0
