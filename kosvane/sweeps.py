@@ -81,6 +81,7 @@ def record(channel, path):
     gain = [20 * math.log10(channel.chain(120e-9, 20e3, value)[0] / channel.chain(120e-9, 20e3, 0.0)[0])
             for value in control]
     law_error, law_span = model.line_fit_db(control[control <= 10e-6], np.array(gain)[control <= 10e-6])
+    vga_db = [20 * math.log10(channel.vga.gain(float(channel.pwl.current(value)), 20e3)) for value in control]
     snr, jitter = channel.snr_and_jitter(40e-9, 20e3)
     noise, _ = channel.output_noise(40e-9, 20e3)
     data = {
@@ -89,7 +90,8 @@ def record(channel, path):
         "spectra": spectra, "thd": thd, "tau_us": settle,
         "t_high_ms": channel.settling_time(400e-9, 200e-9, 20e3) * 1e3,
         "t_low_ms": channel.settling_time(80e-9, 40e-9, 20e3) * 1e3,
-        "law": {"ictrl_ua": list(control * 1e6), "gain_db": gain, "fit_err_db": law_error, "span_db": law_span},
+        "law": {"ictrl_ua": list(control * 1e6), "gain_db": gain, "vga_db": vga_db,
+                "fit_err_db": law_error, "span_db": law_span},
         "pwl": {"floor_ua": channel.pwl.floor * 1e6,
                 "breakpoints_ua": [value * 1e6 for value in channel.pwl.breakpoints],
                 "slopes": list(channel.pwl.slopes)},
