@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kosvane import blocks, model
+from kosvane import blocks, model, sweeps
 from kosvane.blocks import BlockError
 from kosvane.model import ModelError
 
@@ -274,3 +274,31 @@ def test_deck_without_its_includes_is_refused(tmp_path, monkeypatch):
         blocks.deck_text("bare", corner)
     with pytest.raises(BlockError):
         blocks.deck_text("no_such_deck", corner)
+
+
+# ---------------------------------------------------------------- budget and records
+def test_budget_terms_add_to_the_departure_from_twice_vset():
+    channel = ideal_channel(divider=0.98, offsets=(0.5e-3,), droop_rate=20.0)
+    result = sweeps.budget(channel)
+    assert result["departure_pct"] == pytest.approx(sum(result["terms"].values()), abs=0.05)
+    assert result["terms"]["detector divider Cd / (Cd + Cin)"] == pytest.approx(100 * (1 / 0.98 - 1), rel=1e-9)
+    assert result["terms"]["erramp offset"] == 0.0
+
+
+def test_missing_mismatch_samples_fail(tmp_path):
+    folder = tmp_path / "spec" / "model_mismatch" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("detector_offset_mv = 0.3\n")
+    with pytest.raises(SystemExit):
+        sweeps.read_mismatch(tmp_path)
+
+
+def test_values_without_the_mismatch_row_fail(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nfunction,tt,154,mV,schematic\n")
+    with pytest.raises(SystemExit):
+        sweeps.mismatch_sigma(tmp_path / "values.csv")
+    with pytest.raises(SystemExit):
+        sweeps.mismatch_sigma(tmp_path / "no_such.csv")
+    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\n'
+                                         'mismatch_sigma,"tt, sigma of 30 samples",3.39,mV,schematic\n')
+    assert sweeps.mismatch_sigma(tmp_path / "values.csv") == 3.39
