@@ -11,13 +11,10 @@ $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR and exits 1 if a run fails.
 """
 
 import argparse
-import json
-import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from kosvane import blocks, measure, model
 from kosvane.blocks import BlockError
