@@ -97,7 +97,7 @@ def fit_pwl(control, output):
     output = np.asarray(output, dtype=float)
     if len(control) < 20 or np.any(output <= 0) or np.any(np.diff(control) <= 0):
         raise ModelError("pwl_exp: too few points, a non-positive current or an unordered sweep")
-    start = np.concatenate([[DESIGN_FLOOR], DESIGN_BREAKPOINTS[1:], DESIGN_SLOPES]) 
+    start = np.concatenate([[DESIGN_FLOOR], DESIGN_BREAKPOINTS[1:], DESIGN_SLOPES])
 
     def law(values):
         breakpoints = (0.0,) + tuple(values[1:7])
@@ -222,10 +222,6 @@ class Detector:
         """Cycle mean of the held level for an outp amplitude."""
         peak = self.network(frequency) * amplitude - self.offset(frequency, amplitude)
         return peak - self.mean_fraction * self.droop(frequency)
-
-    def amplitude_for(self, held, frequency):
-        """outp amplitude whose held cycle mean is `held`."""
-        return optimize.brentq(lambda amplitude: self.mean(amplitude, frequency) - held, 0.0, 10.0)
 
 
 # ---------------------------------------------------------------- erramp

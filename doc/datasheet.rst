@@ -1,0 +1,252 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst: Kosvane channel datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================================================
+Kosvane: automatic gain control channel for resonant pressure sensors
+=====================================================================
+
+1. Description
+==============
+
+Kosvane turns the motional current of a resonant pressure or density sensor,
+40 to 400 nA peak at 10 to 50 kHz, into a differential sine of 150 mV peak held
+within 1 dB, for the frequency counter that follows. It is built in SKY130 from
+the 1.8 V devices, res_high_po and cap_mim_m3_1, runs from 1.71 to 1.89 V over
+-40 to 105 C, draws about 255 uW and has no trim.
+
+A transimpedance amplifier (tia, 250 kOhm) takes the sensor current. A Gilbert
+quad (vga), whose gain rises with the current ipwl injected at one pair's
+sources, and a resistor-loaded stage of gain 5 (outamp) drive the output. A peak
+detector holds outp's half amplitude on CH, and an error amplifier (erramp)
+integrates vset minus the held level on CL and turns V(CL) into the control
+current ictrl. A seven-segment piecewise-linear generator of parallel simple
+mirrors (pwl_exp) turns ictrl into ipwl so that the gain in dB is linear in
+ictrl, after "Design and simulation of an automatic gain control circuit for
+sensor systems", section 2.1. The loop therefore settles in nearly the same time
+at every level. A bias block supplies the mirrors, a constant-gm reference for
+the VGA and outamp, vcm and a supply-good reset.
+
+.. figure:: block_diagram.png
+
+   Block diagram (python3 -m kosvane.datasheet).
+
+2. Pins
+=======
+
+The top cell ``kosvane`` (cells/kosvane.spice) has the pins below, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.71 to 1.89 V
+     - Only supply
+   * - vss
+     - ground
+     - 0 V
+     - Ground and substrate
+   * - iin
+     - input
+     - vcm, 40 to 400 nA peak
+     - Sense electrode of the resonator, the TIA's virtual ground
+   * - ibias
+     - input
+     - 2 uA into the pin
+     - Bias current, sunk by an NMOS diode
+   * - vset
+     - input
+     - 75 mV above vss
+     - Amplitude setpoint; the output peak is about twice vset (section 6)
+   * - en
+     - input
+     - CMOS, high is on
+     - Enable; low turns every current off and empties CH and CL
+   * - outp, outn
+     - output
+     - 150 mV peak differential
+     - Regulated output, 2 pF per side
+
+3. Operating conditions
+=======================
+
+The channel is specified and simulated over the conditions below. Each row of
+section 4 holds at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low) unless it
+names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Bench value
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - steady, or a 10 us or 1 ms ramp
+   * - Temperature
+     - -40 to 105 C
+     - per corner
+   * - Motional current
+     - 40 to 400 nA peak
+     - 40, 70, 120, 220, 400 nA
+   * - Resonance
+     - 10 to 50 kHz, Q 10
+     - 20 kHz; 10 and 50 kHz in the band bench
+   * - Resonator
+     - Rm 1 MOhm, C0 1 pF
+     - Lm 79.58 H, Cm 0.7958 pF at 20 kHz
+   * - ibias
+     - 2 uA
+     - current source with 10 MOhm across it
+   * - vset
+     - 75 mV
+     - through 10 kOhm
+   * - Load
+     - 2 pF per output
+     - 2 pF per output
+   * - en edges
+     - CMOS
+     - 100 ns through 1 kOhm
+
+4. Electrical characteristics
+=============================
+
+Every figure below is from a simulation on transistors. Each channel bench
+simulates pwl_exp extracted from its drawing (Magic, capacitance only) and the
+other blocks from their netlists with estimated wire loads; the source column
+says which. The model row compares the model with the channel in the same run.
+
+.. include:: characteristics.rst
+
+The drawn generator is signed off on its own. Its row, pwl_law (ipwl in dB
+against ictrl, largest error from its line), reads RUN_PWL on the extracted
+block, against at most 1.5 dB.
+
+5. Typical performance curves
+=============================
+
+The curves below come from the same sign-off run and from ``make model``. Each
+plot carries the run that made it in its lower right corner.
+
+.. figure:: gain_law.png
+
+   VGA gain at 20 kHz against ictrl through pwl_exp: the vga_law bench on
+   transistors (points) and the model built from the block runs (lines).
+
+.. figure:: amplitude.png
+
+   Regulated output against motional current at 10, 20 and 50 kHz at tt
+   (left; lines are the model, points the loop and band benches), and the
+   model's output at 120 nA over frequency at each corner (right).
+
+.. figure:: thd.png
+
+   THD of the regulated output at 20 kHz: the thd bench on transistors at 40
+   and 400 nA (points) and the model (lines). The dashed line is the
+   -36 dBc limit.
+
+.. figure:: settling.png
+
+   Output envelope at tt through the 6 dB downward steps of the settle bench
+   (left) and the 20 dB upward step of the recovery_up20 bench (right).
+
+.. figure:: mismatch.png
+
+   Output at 120 nA over 30 seeded mismatch samples at tt (mismatch bench).
+
+6. Model and error budget
+=========================
+
+kosvane/model.py holds the channel as equations, one function a block, with
+its parameters taken from block runs at the same corner (benches/model/): the
+TIA's transimpedance and output noise with the resonator on its input, the PWL
+law fitted by its floor, seven breakpoints and slopes, the VGA gain against
+ipwl, outamp's gain and the share of outp in the differential output, the
+detector's divider, high-pass corner, droop and offset, and erramp's offset, DC
+gain, V(CL) per ictrl and integrator constant. The regulated amplitude is the
+loop's fixed point, where the held cycle mean equals what erramp needs at vset
+for the control current that the gain chain asks for. The model bench runs the
+blocks and the channel at each corner and compares them (row model_agreement).
+
+The output departs from twice vset by the terms below. The detector's divider
+and droop raise it, and the offsets move it either way.
+
+.. include:: budget.rst
+
+The small-signal settling time of the model, linearised at the final level, is
+MODEL_SETTLE for the 6 dB steps at tt, against the settle bench's TRANSISTOR_SETTLE.
+A 6 dB downward step is a large signal for the detector, whose held level falls
+only at the droop rate of about 30 mV/ms, so the channel takes longer than the
+linearised loop. The noise, SNR and jitter figures of the model are estimates
+from the TIA's .noise through the VGA's response; the full sweeps are in
+model_results.rst.
+
+7. Application notes
+====================
+
+7.1 Resonator
+-------------
+
+The sensor connects between a drive node and iin, which the TIA holds at vcm.
+The electrode feedthrough C0 adds a current in quadrature, 2 pi f C0 Rm of the
+motional current, so the TIA sees 0.8 % more current at 20 kHz and 4.8 % more
+at 50 kHz for C0 of 1 pF and Rm of 1 MOhm. The loop absorbs it. The TIA keeps
+its phase margin with 1 pF of feedthrough (row tia_phase_margin); a larger C0
+was not simulated.
+
+7.2 Setpoint
+------------
+
+The differential output peak is twice vset plus the departure of section 6,
+about 2.6 % at tt. vset was simulated at 75 mV only, from a 10 kOhm source; the
+detector and erramp inputs draw no DC current.
+
+7.3 Bias current
+----------------
+
+ibias of 2 uA sets every block current; the constant-gm cell in the bias
+block sets the VGA's and outamp's tails against their res_high_po loads, so
+their gains track the resistors over the corners. Power at tt is 254 uW at the
+larger of 40 and 400 nA (row power).
+
+7.4 Enable and recovery
+-----------------------
+
+While en is low every current is off and CH and CL are held at vss. After en
+rises, reset stays high for about 45 us, so that the coupling capacitors of
+outamp and the detector charge to their running levels, and the loop then
+acquires. The channel regulates within 3 ms of a 1 ms supply ramp with en tied
+high, of the return of a missing input and of a 20 dB upward step (rows
+recovery_ramp, recovery_no_input, recovery_up20). After vdd drops to 0 V for
+100 us and returns, reset does not rise again; the loop then recovers through
+the release of CH and the clamp of CL, 2.6 ms after the ramp at tt (scratch run,
+listed as open).
+
+8. Layout of pwl_exp
+====================
+
+pwl_exp is drawn by layout/pwl_exp.py in gdstk, with the ictrl mirror and the
+breakpoint reference in common-centroid rows. It passes DRC in KLayout and
+Magic and LVS in Netgen, covers 3238 um2, and every channel bench simulates its
+extracted netlist.
+
+.. figure:: pwl_exp_layout.png
+
+   pwl_exp as drawn (make layout, rendered by KLayout from the GDS).
+
+9. Open items
+=============
+
+The items below are not met or not built, and stand in signoff/pending with
+their best figures: THD under mismatch at ss_cold (12 of 30 samples above
+-36 dBc at 400 nA, worst -27.5 dBc), reset after a supply dropout, the ratio of
+the ramp hold of reset, the DC of outamp's gates over seconds, and a model-bin
+question of nfet_01v8 W 0.42 L 19 at ss.
