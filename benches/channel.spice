@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * The including deck supplies vdd, en and node `level`, the wanted motional
 * current in nA as a voltage. Steps of `level` fall on zero crossings of the
-* drive.
+* drive. The resonator is tuned to the drive frequency fdrive.
 
 .param fdrive=20k
 
@@ -16,7 +16,7 @@ rset     vsetx vset  10k
 * sensor: drive of Rm times the wanted current, through 1 kOhm
 bdrive   drivex 0    v = 1e6 * 1e-9 * v(level) * sin(2 * pi * fdrive * time)
 rdrive   drivex drive 1k
-xsensor  drive  iin  resonator
+xsensor  drive  iin  resonator fres={fdrive}
 
 * channel and its loads
 xdut     vdd 0 iin ibias vset en outp outn kosvane

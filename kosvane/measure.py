@@ -25,6 +25,9 @@ RIPPLE_WINDOW = 1e-3
 STEP_DB_MAX = 2.5
 FINAL_DRIFT = 0.01
 REGULATED_BAND = (0.135, 0.165)
+BAND_FREQUENCIES = {"10k": 10e3, "50k": 50e3}
+BAND_LEVELS = (40, 120, 400)
+BAND_REFERENCE = ("20k", 20e3, 120)
 
 
 class MeasureError(ValueError):
@@ -372,6 +375,51 @@ def bench_drift(folder, frequency):
             "out_27_mv": reference * 1e3, "out_105_mv": amplitudes["105"] * 1e3}
 
 
+def _check_frequency(data, frequency, start, stop):
+    """Two zero crossings a cycle, so that a run left at another frequency is refused."""
+    inside = (data["t"] >= start) & (data["t"] <= stop)
+    value = data["vout"][inside]
+    signs = np.sign(value - value.mean())
+    signs = signs[signs != 0]
+    crossings = int(np.count_nonzero(np.diff(signs)))
+    expected = 2 * (stop - start) * frequency
+    if abs(crossings - expected) > 2:
+        raise MeasureError(f"{crossings} zero crossings from {start:.6g} to {stop:.6g} s, "
+                           f"expected {expected:.0f} at {frequency:g} Hz")
+
+
+def _band_amplitudes(folder, label, frequency, levels):
+    """Settled, regulated amplitude of each level of one band run."""
+    name = f"band_{label}.txt"
+    data = read_wrdata(folder / name, ["vout", "level"])
+    runs = segments(data["t"], data["level"])
+    amplitudes = {}
+    for wanted in levels:
+        try:
+            start, stop, _ = _level(runs, wanted)
+            _, final = _settling_from(data, frequency, start, stop)
+            _regulated(final, f"{wanted:g} nA")
+            _check_frequency(data, frequency, *_window(stop, frequency))
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        amplitudes[f"out_{label}_{wanted:g}na_mv"] = final
+    return amplitudes
+
+
+def bench_band(folder, frequency):
+    """The run's frequencies are those of the file names, not the frequency given."""
+    reference_label, reference_frequency, reference_level = BAND_REFERENCE
+    reference = _band_amplitudes(folder, reference_label, reference_frequency, [reference_level])
+    [reference_value] = reference.values()
+    amplitudes = {}
+    for label, band_frequency in BAND_FREQUENCIES.items():
+        amplitudes.update(_band_amplitudes(folder, label, band_frequency, BAND_LEVELS))
+    figures = {"band_err_db": worst_db(list(amplitudes.values()), reference_value)}
+    for name, value in {**amplitudes, **reference}.items():
+        figures[name] = value * 1e3
+    return figures
+
+
 BENCHES = {
     "loop": bench_loop,
     "thd": bench_thd,
@@ -384,6 +432,7 @@ BENCHES = {
     "recovery_input": bench_recovery_input,
     "recovery_up20": bench_recovery_up20,
     "recovery_up6": bench_recovery_up6,
+    "band": bench_band,
 }
 
 

@@ -260,3 +260,96 @@ def test_recovery_parked_at_the_gain_floor_fails():
     folder = WRITTEN / "recovery_floor"
     write_wrdata(folder / "recovery_up20.txt", time, [value, level])
     assert measure.main(["recovery_up20", "--dir", str(folder)]) == 1
+
+
+# ---------------------------------------------------------------- band bench
+def band_file(path, frequency, levels, points=100, offset=0.012):
+    """Whole cycles at each (level, amplitude, cycles), as the band deck writes them."""
+    period = 1 / frequency
+    count = sum(cycles for _, _, cycles in levels) * points
+    time = np.arange(count + 1) * period / points
+    level = np.zeros_like(time)
+    out = np.zeros_like(time)
+    start = 0.0
+    for wanted, value, cycles in levels:
+        inside = time >= start - 1e-12
+        level[inside] = wanted
+        out[inside] = value
+        start += cycles * period
+    write_wrdata(path, time, [offset + out * np.sin(2 * np.pi * frequency * time), level])
+
+
+def band_case(folder, amplitudes, reference=0.150, cycles=30):
+    """amplitudes: {(label, level): volts} for 10k and 50k at 400, 120 and 40 nA."""
+    band_file(folder / "band_20k.txt", 20e3, [(400, 0.151, cycles), (120, reference, cycles)])
+    for label, frequency in (("10k", 10e3), ("50k", 50e3)):
+        band_file(folder / f"band_{label}.txt", frequency,
+                  [(level, amplitudes[label, level], cycles) for level in (400, 120, 40)])
+
+
+BAND_EVEN = {("10k", 400): 0.151, ("10k", 120): 0.150, ("10k", 40): 0.149,
+             ("50k", 400): 0.152, ("50k", 120): 0.150, ("50k", 40): 0.148}
+
+
+def test_band_bench_figures():
+    folder = WRITTEN / "band"
+    amplitudes = dict(BAND_EVEN)
+    amplitudes["50k", 40] = 0.156
+    band_case(folder, amplitudes, reference=0.144)
+    figures = measure.bench_band(folder, FREQUENCY)
+    assert figures["out_20k_120na_mv"] == pytest.approx(144, rel=2e-3)
+    assert figures["out_50k_40na_mv"] == pytest.approx(156, rel=2e-3)
+    assert figures["out_10k_400na_mv"] == pytest.approx(151, rel=2e-3)
+    assert figures["band_err_db"] == pytest.approx(20 * math.log10(156 / 144), abs=0.01)
+
+
+@pytest.mark.parametrize("high, low", [(0.160, 0.145), (0.155, 0.138)])
+@pytest.mark.parametrize("first, last", [(("10k", 40), ("50k", 400)), (("50k", 400), ("10k", 40))])
+def test_band_bench_largest_deviation_either_sign_and_place(high, low, first, last):
+    folder = WRITTEN / f"band_{high:g}_{low:g}_{first[0]}"
+    amplitudes = dict(BAND_EVEN)
+    amplitudes[first] = high
+    amplitudes[last] = low
+    band_case(folder, amplitudes)
+    expected = max(20 * math.log10(high / 0.150), 20 * math.log10(0.150 / low))
+    assert measure.bench_band(folder, FREQUENCY)["band_err_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_band_bench_missing_file_fails():
+    folder = WRITTEN / "band_missing"
+    band_case(folder, BAND_EVEN)
+    (folder / "band_50k.txt").unlink()
+    assert measure.main(["band", "--dir", str(folder)]) == 1
+
+
+def test_band_bench_garbled_file_fails():
+    folder = WRITTEN / "band_garbled"
+    band_case(folder, BAND_EVEN)
+    (folder / "band_10k.txt").write_text((CASES / "not_numeric.txt").read_text())
+    assert measure.main(["band", "--dir", str(folder)]) == 1
+
+
+def test_band_bench_unregulated_level_fails():
+    folder = WRITTEN / "band_unregulated"
+    amplitudes = dict(BAND_EVEN)
+    amplitudes["50k", 40] = 0.130
+    band_case(folder, amplitudes)
+    assert measure.main(["band", "--dir", str(folder)]) == 1
+
+
+def test_band_bench_moving_level_fails():
+    folder = WRITTEN / "band_moving"
+    band_case(folder, BAND_EVEN)
+    data = measure.read_wrdata(folder / "band_10k.txt", ["vout", "level"])
+    time = data["t"]
+    rising = np.where(data["level"] == 120, 1 + 0.1 * (time - 3e-3) / 3e-3, 1.0)
+    write_wrdata(folder / "band_10k.txt", time, [data["vout"] * rising, data["level"]])
+    assert measure.main(["band", "--dir", str(folder)]) == 1
+
+
+def test_band_bench_run_at_another_frequency_fails():
+    folder = WRITTEN / "band_frequency"
+    band_case(folder, BAND_EVEN)
+    band_file(folder / "band_10k.txt", 20e3,
+              [(level, BAND_EVEN["10k", level], 60) for level in (400, 120, 40)])
+    assert measure.main(["band", "--dir", str(folder)]) == 1
