@@ -64,7 +64,7 @@ CROSSINGS      := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 CROSSING_BENCH := tia_stability detector_stability pwl_law vga_law startup loop thd
 TIMED          := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
-.PHONY: corners-top mismatch-corners erramp-range crossings model
+.PHONY: corners-top mismatch-corners erramp-range crossings model datasheet
 
 # fixture and top cell with meters on ictrl and ipwl, and the commit run
 corners-top: layout venv
@@ -97,6 +97,11 @@ model: layout venv
 	$(TIMED) $(CORNERS_SIM) model_mismatch --corner tt --samples 30 --out build/model_mismatch -j $(CORES) || status=1; \
 	$(PYTHON) -m kosvane.sweeps build/model_sweeps build/model_mismatch doc/model_results.rst \
 	  --run "make model on commit $$(git rev-parse --short HEAD)" || status=1; exit $$status
+
+# plots and tables of doc/datasheet.rst from the last `make test` and `make model`
+datasheet: venv
+	$(PYTHON) -m kosvane.datasheet build/signoff/kosvane build/model_sweeps \
+	  --run "signoff run of commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -181,6 +181,10 @@ and droop raise it, and the offsets move it either way.
 
 .. include:: budget.rst
 
+The model is compared with the channel at 10, 20 and 50 kHz in the table below.
+
+.. include:: band_comparison.rst
+
 The small-signal settling time of the model, linearised at the final level, is
 MODEL_SETTLE for the 6 dB steps at tt, against the settle bench's TRANSISTOR_SETTLE.
 A 6 dB downward step is a large signal for the detector, whose held level falls
