@@ -98,10 +98,11 @@ model: layout venv
 	$(PYTHON) -m kosvane.sweeps build/model_sweeps build/model_mismatch doc/model_results.rst \
 	  --run "make model on commit $$(git rev-parse --short HEAD)" || status=1; exit $$status
 
-# plots and tables of doc/datasheet.rst from the last `make test` and `make model`
+# plots and tables of doc/datasheet.rst from the last `make test` and `make model`;
+# RUN names the run that made them
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
 datasheet: venv
-	$(PYTHON) -m kosvane.datasheet build/signoff/kosvane build/model_sweeps \
-	  --run "signoff run of commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m kosvane.datasheet build/signoff/kosvane build/model_sweeps --run "$(RUN)"
 
 clean:
 	rm -rf build
