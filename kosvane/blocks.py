@@ -172,11 +172,14 @@ def read_outamp(folder, text):
     gains, shares = [], []
     for index in range(len(OUTAMP_SINKS)):
         data = _table(Path(folder) / f"outamp_{index}.txt", ["vga", "positive", "output"])
-        vga = _settled(f"outamp run {index}, VGA output", *_cycles(data, "vga", 20e3, 5))
-        output = _settled(f"outamp run {index}, output", *_cycles(data, "output", 20e3, 5))
-        positive = _settled(f"outamp run {index}, outp", *_cycles(data, "positive", 20e3, 5))
-        gains.append(output / vga)
-        shares.append(positive / output)
+        vga = _cycles(data, "vga", 20e3, 5)
+        output = _cycles(data, "output", 20e3, 5)
+        positive = _cycles(data, "positive", 20e3, 5)
+        # the VGA output still creeps after enable; its ratios have settled
+        gain = _settled(f"outamp run {index}, gain", output[0] / vga[0], output[1] / vga[1])
+        share = _settled(f"outamp run {index}, outp share", positive[0] / output[0], positive[1] / output[1])
+        gains.append(gain)
+        shares.append(share)
     gm_over_id = float(np.mean(pairs[:, 1] / pairs[:, 2]))
     return model.Outamp(OUTAMP_SINKS, tuple(gains), tuple(shares), gm_over_id)
 
