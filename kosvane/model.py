@@ -315,6 +315,44 @@ class Channel:
         """
         return first_order_settling(self.time_constant(new, frequency), 20 * math.log10(new / old), band)
 
+    def step_envelope(self, old, new, frequency, duration=3e-3):
+        """Per-cycle output after a downward step old -> new, with the detector's droop as a slew.
+
+        Each cycle the held peak follows a higher output peak at once and falls
+        by at most one cycle's droop; erramp integrates what it needs less the
+        held mean. The fast release and erramp's slew are left out, so upward
+        steps that start the release are outside this model.
+        """
+        if new > old:
+            raise ModelError("the large-signal step covers downward steps only")
+        point = self.regulate(old, frequency)
+        control = point.control
+        detector = self.detector
+        held = point.hold + detector.mean_fraction * detector.droop(frequency)
+        period = 1.0 / frequency
+        times, amplitudes = [], []
+        for cycle in range(int(round(duration * frequency))):
+            amplitude, ipwl, _ = self.chain(new, frequency, control)
+            outp = self.outamp.share(ipwl) * amplitude
+            peak = detector.network(frequency) * outp - detector.offset(frequency, outp)
+            held = max(peak, held - detector.droop(frequency))
+            mean = held - detector.mean_fraction * detector.droop(frequency)
+            control += period * self.erramp.integrator / self.erramp.resistance * (
+                self.erramp.hold_needed(self.vset, control) - mean)
+            control = min(max(control, 0.0), self.control_max)
+            times.append((cycle + 0.5) * period)
+            amplitudes.append(amplitude)
+        return np.array(times), np.array(amplitudes)
+
+    def step_settling(self, old, new, frequency, band=0.1, duration=3e-3):
+        """Time from a downward step to the last exit from the band about the final amplitude, large signal."""
+        times, amplitudes = self.step_envelope(old, new, frequency, duration)
+        final = self.regulate(new, frequency).amplitude
+        outside = np.nonzero(np.abs(amplitudes / final - 1) > band)[0]
+        if len(outside) and outside[-1] == len(amplitudes) - 1:
+            raise ModelError("the step has not settled within the duration")
+        return float(times[outside[-1]] + 0.5 / frequency) if len(outside) else 0.0
+
     def spectrum(self, level, frequency, harmonics=9, points=512):
         """Harmonic amplitudes of outp - outn, relative to the fundamental, from the block nonlinearities."""
         point = self.regulate(level, frequency)

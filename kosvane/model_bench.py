@@ -63,6 +63,8 @@ def model_figures(channel):
     figures["model_t_high_ms"] = high * 1e3
     figures["model_t_low_ms"] = low * 1e3
     figures["model_settle_ratio"] = measure.ratio(high, low)
+    figures["model_step_high_ms"] = channel.step_settling(400e-9, 200e-9, FREQUENCY) * 1e3
+    figures["model_step_low_ms"] = channel.step_settling(80e-9, 40e-9, FREQUENCY) * 1e3
     for level in (40, 400):
         figures[f"model_thd_{level}_dbc"] = model.thd_dbc(channel.spectrum(level * 1e-9, FREQUENCY))
     snr, jitter = channel.snr_and_jitter(40e-9, FREQUENCY)

@@ -90,6 +90,8 @@ def record(channel, path):
         "spectra": spectra, "thd": thd, "tau_us": settle,
         "t_high_ms": channel.settling_time(400e-9, 200e-9, 20e3) * 1e3,
         "t_low_ms": channel.settling_time(80e-9, 40e-9, 20e3) * 1e3,
+        "step_high_ms": channel.step_settling(400e-9, 200e-9, 20e3) * 1e3,
+        "step_low_ms": channel.step_settling(80e-9, 40e-9, 20e3) * 1e3,
         "law": {"ictrl_ua": list(control * 1e6), "gain_db": gain, "vga_db": vga_db,
                 "fit_err_db": law_error, "span_db": law_span},
         "pwl": {"floor_ua": channel.pwl.floor * 1e6,
@@ -197,12 +199,14 @@ def report(records, run_name):
                         + [f"{data['thd'][level]:.1f}"])
     lines += _table(["corner", "nA", "H2", "H3", "H4", "H5", "THD"], rows)
     lines += ["3. Settling", "-----------", "",
-              "The table gives the small-signal time constant of the loop and the 10 % settling time of",
-              "the two 6 dB steps, linearised at the final level.", ""]
+              "The table gives the small-signal time constant of the loop, and the 10 % settling time of",
+              "the two 6 dB steps linearised at the final level and as a large signal, where the held",
+              "level falls only at the droop rate.", ""]
     rows = [[corner, f"{data['tau_us']['40']:.0f}", f"{data['tau_us']['400']:.0f}",
-             f"{data['t_high_ms']:.3f}", f"{data['t_low_ms']:.3f}"] for corner, data in records.items()]
-    lines += _table(["corner", "tau at 40 nA (us)", "tau at 400 nA (us)", "400 to 200 nA (ms)",
-                     "80 to 40 nA (ms)"], rows)
+             f"{data['t_high_ms']:.3f} / {data['step_high_ms']:.2f}",
+             f"{data['t_low_ms']:.3f} / {data['step_low_ms']:.2f}"] for corner, data in records.items()]
+    lines += _table(["corner", "tau at 40 nA (us)", "tau at 400 nA (us)", "400 to 200 nA (ms), small / large",
+                     "80 to 40 nA (ms), small / large"], rows)
     lines += ["4. Gain law", "-----------", "",
               "The table gives the channel's gain law through the fitted PWL, over 0 to 10 uA of ictrl.", ""]
     rows = [[corner, f"{data['law']['fit_err_db']:.2f}", f"{data['law']['span_db']:.1f}",

@@ -302,3 +302,24 @@ def test_values_without_the_mismatch_row_fail(tmp_path):
     (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\n'
                                          'mismatch_sigma,"tt, sigma of 30 samples",3.39,mV,schematic\n')
     assert sweeps.mismatch_sigma(tmp_path / "values.csv") == 3.39
+
+
+# ---------------------------------------------------------------- large-signal step
+def test_fast_droop_step_matches_the_small_signal_time():
+    # with a droop far faster than the loop, the held level follows each cycle's peak
+    channel = ideal_channel(Exponential(rate=0.35e6), 1.2e4, 30e3, droop_rate=1e6, mean_fraction=0.0)
+    small = channel.settling_time(404e-9, 400e-9, FREQUENCY, band=1e-3)
+    large = channel.step_settling(404e-9, 400e-9, FREQUENCY, band=1e-3)
+    assert large == pytest.approx(small, abs=1.5 / FREQUENCY)
+
+
+def test_slow_droop_holds_the_loop_back():
+    fast = ideal_channel(droop_rate=1e6, mean_fraction=0.0).step_settling(400e-9, 200e-9, FREQUENCY)
+    slow = ideal_channel(droop_rate=30.0, mean_fraction=0.0).step_settling(400e-9, 200e-9, FREQUENCY)
+    # the loop sees only the droop, 1.5 mV a cycle, while the output sits below the held level
+    assert slow > 2 * fast
+
+
+def test_large_signal_step_refuses_an_upward_step():
+    with pytest.raises(ModelError):
+        ideal_channel().step_envelope(200e-9, 400e-9, FREQUENCY)

@@ -23,6 +23,10 @@ current, mirrored to the output with its own slope.
                                     (clamp)    ^ vset      ^ vset
     bias: ibias, en, constant-gm cell, vcm, supply-good reset --> every block
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every
+row with its minimum, typical and maximum over the corners, the performance
+curves, the model's error budget and application notes.
+
 The output is regulated where it leaves the channel. The detector senses outp
 through Cd with its input biased at vss, holds the half amplitude on CH, and the
 error amplifier integrates vset minus the held value on CL. CL drives an NMOS
@@ -113,6 +117,8 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 |---|---|
 | `make sim` | Runs the loop bench at typical and writes build/sim/loop_tt.png, the output and its per-cycle amplitude |
 | `make test` | Draws pwl_exp, runs the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make model` | Runs the model's block runs at tt, ss_cold and ff_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
+| `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
 The last clean run of `.ci/run` on 8 cores, with an empty HOME, took 14 minutes
 25 seconds, of which `make test` took 865 s; the sign-off runs hold about
@@ -141,7 +147,7 @@ KLayout or the kit is missing.
 | ngspice 45 | Every bench, and the gm/ID sweeps |
 | Magic, Netgen, KLayout | DRC, LVS and extraction of pwl_exp (run by signoff); KLayout also draws the layout picture |
 | SKY130 (sky130A under PDK_ROOT) | Device models and rule decks |
-| Python 3 with numpy, matplotlib, pytest, gdstk | Measurements, plots, the layout script and the tests |
+| Python 3 with numpy, scipy, matplotlib, pytest, gdstk | Measurements, the model, plots, the layout script and the tests |
 
 ## 5. Ports
 
@@ -163,11 +169,11 @@ The top cell `kosvane` (cells/kosvane.spice) has these ports, in this order.
 |---|---|
 | cells/ | One subcircuit a file for bias, tia, pwl_exp, vga, outamp, detector and erramp, and the top cell kosvane |
 | layout/ | pwl_exp.py, the gdstk drawing of pwl_exp, and picture.py, which renders it |
-| benches/ | The ngspice decks of the benches, the fixture and channel around the DUT, the resonator model, and benches/corners/ for the long runs |
-| kosvane/ | measure.py (per-cycle amplitude, THD, settling, overshoot, ripple, recovery), corners.py, gmid.py, plot.py |
+| benches/ | The ngspice decks of the benches, the fixture and channel around the DUT, the resonator model, benches/model/ for the model's block runs, and benches/corners/ for the long runs |
+| kosvane/ | measure.py (per-cycle amplitude, THD, settling, overshoot, ripple, recovery, band), model.py (the channel's equations), blocks.py (the block runs and the parameters they give), model_bench.py (the model bench), sweeps.py (`make model`), datasheet.py (`make datasheet`), corners.py, gmid.py, plot.py |
 | signoff/ | kosvane.toml and pwl_exp.toml, their locked limits files and the pending list |
-| tests/ | pytest tests of the measurements; tests/cases/ holds the garbled inputs and their generator; tests/faults/ the planted faults |
-| doc/ | The design review record, the corner runs, design notes and plots |
+| tests/ | pytest tests of the measurements and the model; tests/cases/ holds the garbled inputs and their generator; tests/faults/ the planted faults |
+| doc/ | The datasheet with its generated tables and plots, the model's sweeps, the design review record, the corner runs and design notes |
 
 ## 7. Known behaviour
 
