@@ -2,7 +2,7 @@ model_erramp: erramp offset, DC gain and integrator constant
 * ---------------------------------------------------------------------------
 * erramp.sp: static law of erramp into pwl_exp, and its transconductance
 * ---------------------------------------------------------------------------
-* hold is swept through the narrow range where ictrl spans its range; ictrl
+* hold is swept 5 mV about vset, past the offsets of mismatch; ictrl
 * flows through a 0 V meter into pwl_exp, whose output goes to the VGA pin
 * voltage as in the pwl_law bench. The .ac at 100 Hz, far above the
 * integrator's DC pole and far below its crossover, gives gm_e / CL.
@@ -26,7 +26,7 @@ vmeas pin   ipwl 0
 
 .control
 set num_threads=1
-dc vhold 73m 77m 0.02m
+dc vhold 70m 80m 0.02m
 let control = i(vctl)
 let integrator = v(xerr.cl)
 wrdata erramp_dc.txt control integrator
