@@ -230,19 +230,20 @@ def read_detector(folder):
         runs.append((frequency, amplitude, peak, trough, mean))
     reference = [run for run in runs if run[0] == 20e3]
     droop_rate = float(np.mean([(peak - trough) * frequency for frequency, _, peak, trough, _ in reference]))
-    fraction = float(np.mean([(peak - mean) / (peak - trough) for _, _, peak, trough, mean in reference]))
-    draft = model.Detector(divider, corner, droop_rate, fraction, (20e3,), (0.0,))
-    offsets = [(frequency, amplitude, draft.network(frequency) * amplitude - peak)
-               for frequency, amplitude, peak, _, _ in runs]
-    at_reference = np.array([(amplitude, offset) for frequency, amplitude, offset in offsets if frequency == 20e3])
-    slope, intercept = np.polyfit(at_reference[:, 0], at_reference[:, 1], 1)
+    draft = model.Detector(divider, corner, droop_rate, (20e3,), (0.0,), (0.0,))
+    offsets = [(frequency, amplitude, draft.network(frequency) * amplitude - peak, peak - mean)
+               for frequency, amplitude, peak, _, mean in runs]
+    at_reference = np.array([(amplitude, offset) for frequency, amplitude, offset, _ in offsets
+                             if frequency == 20e3])
+    slope, _ = np.polyfit(at_reference[:, 0], at_reference[:, 1], 1)
     by_frequency = {}
-    for frequency, amplitude, offset in offsets:
+    for frequency, amplitude, offset, below in offsets:
         shifted = offset - slope * (amplitude - DETECTOR_REFERENCE_AMPLITUDE)
-        by_frequency.setdefault(frequency, []).append(shifted)
+        by_frequency.setdefault(frequency, []).append((shifted, below))
     frequencies = tuple(sorted(by_frequency))
-    values = tuple(float(np.mean(by_frequency[frequency])) for frequency in frequencies)
-    return model.Detector(divider, corner, droop_rate, fraction, frequencies, values,
+    values = tuple(float(np.mean([value for value, _ in by_frequency[key]])) for key in frequencies)
+    below = tuple(float(np.mean([value for _, value in by_frequency[key]])) for key in frequencies)
+    return model.Detector(divider, corner, droop_rate, frequencies, values, below,
                           float(slope), DETECTOR_REFERENCE_AMPLITUDE)
 
 

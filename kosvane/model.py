@@ -196,32 +196,48 @@ class Outamp:
 # ---------------------------------------------------------------- detector
 @dataclass(frozen=True)
 class Detector:
-    """Input network Cd against Rd and its input capacitance, peak follower, constant-current droop."""
+    """Input network Cd against Rd and its input capacitance, peak follower, droop.
+
+    The held level peaks once a cycle and droops to the next peak; its cycle
+    mean lies mean_to_peak below the peak. That drop is measured at each
+    frequency: the sink's current and the charging part of the cycle both
+    change with the level and the period, so it does not scale as 1/f.
+    """
     divider: float              # Cd / (Cd + Cin)
     corner: float               # 1 / (2 pi Rd (Cd + Cin)), Hz
-    droop_rate: float           # droop sink current over CH, V/s
-    mean_fraction: float        # peak-to-mean over peak-to-trough of the held ripple
-    offset_frequencies: tuple
+    droop_rate: float           # fall of the held level between peaks, V/s
+    frequencies: tuple
     offsets: tuple              # peak held below the divided peak, at each frequency
-    offset_slope: float = 0.0   # change of that offset per volt of input amplitude
+    mean_to_peak: tuple         # held cycle mean below the held peak, at each frequency
+    offset_slope: float = 0.0   # change of the offset per volt of input amplitude
     offset_amplitude: float = 0.077
 
     def network(self, frequency):
         ratio = frequency / self.corner
         return self.divider * ratio / math.hypot(1.0, ratio)
 
+    def _at(self, values, frequency):
+        """Linear in the period between the measured frequencies."""
+        periods = 1.0 / np.asarray(self.frequencies, dtype=float)
+        order = np.argsort(periods)
+        return float(np.interp(1.0 / frequency, periods[order], np.asarray(values, dtype=float)[order]))
+
     def offset(self, frequency, amplitude):
-        base = float(np.interp(frequency, self.offset_frequencies, self.offsets))
-        return base + self.offset_slope * (amplitude - self.offset_amplitude)
+        return self._at(self.offsets, frequency) + self.offset_slope * (amplitude - self.offset_amplitude)
 
     def droop(self, frequency):
         """Fall of the held level over one cycle."""
         return self.droop_rate / frequency
 
+    def mean_below_peak(self, frequency):
+        return self._at(self.mean_to_peak, frequency)
+
+    def peak(self, amplitude, frequency):
+        return self.network(frequency) * amplitude - self.offset(frequency, amplitude)
+
     def mean(self, amplitude, frequency):
         """Cycle mean of the held level for an outp amplitude."""
-        peak = self.network(frequency) * amplitude - self.offset(frequency, amplitude)
-        return peak - self.mean_fraction * self.droop(frequency)
+        return self.peak(amplitude, frequency) - self.mean_below_peak(frequency)
 
 
 # ---------------------------------------------------------------- erramp
@@ -328,15 +344,15 @@ class Channel:
         point = self.regulate(old, frequency)
         control = point.control
         detector = self.detector
-        held = point.hold + detector.mean_fraction * detector.droop(frequency)
+        held = detector.peak(self.outamp.share(point.ipwl) * point.amplitude, frequency)
+        below = point.hold - held
         period = 1.0 / frequency
         times, amplitudes = [], []
         for cycle in range(int(round(duration * frequency))):
             amplitude, ipwl, _ = self.chain(new, frequency, control)
             outp = self.outamp.share(ipwl) * amplitude
-            peak = detector.network(frequency) * outp - detector.offset(frequency, outp)
-            held = max(peak, held - detector.droop(frequency))
-            mean = held - detector.mean_fraction * detector.droop(frequency)
+            held = max(detector.peak(outp, frequency), held - detector.droop(frequency))
+            mean = held + below
             control += period * self.erramp.integrator / self.erramp.resistance * (
                 self.erramp.hold_needed(self.vset, control) - mean)
             control = min(max(control, 0.0), self.control_max)

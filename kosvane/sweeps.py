@@ -48,7 +48,7 @@ def budget(channel):
     terms = {
         "detector divider Cd / (Cd + Cin)": (1 / detector.divider - 1) * 100,
         "detector high-pass Rd Cd": (math.hypot(1, detector.corner / frequency) - 1) * 100,
-        "detector droop, mean below peak": detector.mean_fraction * detector.droop(frequency)
+        "detector droop, mean below peak": detector.mean_below_peak(frequency)
                                            / (detector.network(frequency) * outp) * 100,
         "detector offset and peak loss": detector.offset(frequency, outp)
                                          / (detector.network(frequency) * outp) * 100,

@@ -42,8 +42,8 @@ def linear_vga(gain_per_ampere=0.6e6):
 
 
 def ideal_channel(law=None, integrator=1.2e4, resistance=30e3, **detector):
-    settings = dict(divider=1.0, corner=1e-6, droop_rate=0.0, mean_fraction=0.5,
-                    offset_frequencies=(20e3,), offsets=(0.0,))
+    settings = dict(divider=1.0, corner=1e-6, droop_rate=0.0, frequencies=(20e3,), offsets=(0.0,),
+                    mean_to_peak=(0.0,))
     settings.update(detector)
     outamp = model.Outamp((0.0, 20e-6), (5.0, 5.0), (0.5, 0.5), 12.5)
     erramp = model.Erramp(0.0, math.inf, resistance, integrator)
@@ -76,6 +76,14 @@ def test_pwl_fit_recovers_its_own_law():
     assert fitted.slopes == pytest.approx(model.DESIGN_SLOPES, rel=0.01)
 
 
+def test_mean_below_peak_is_linear_in_the_period():
+    detector = model.Detector(1.0, 1e-6, 30.0, (10e3, 20e3, 50e3), (0.0, 0.0, 0.0), (1.6e-3, 1.0e-3, 0.7e-3))
+    assert detector.mean_below_peak(20e3) == pytest.approx(1.0e-3)
+    # 1/(15 kHz) lies two thirds of the way from 1/(20 kHz) to 1/(10 kHz)
+    assert detector.mean_below_peak(15e3) == pytest.approx(1.0e-3 + (1.6e-3 - 1.0e-3) * (1 / 15e3 - 1 / 20e3)
+                                                           / (1 / 10e3 - 1 / 20e3))
+
+
 def test_pwl_fit_refuses_a_bad_sweep():
     control = np.linspace(0, 14e-6, 141)
     with pytest.raises(ModelError):
@@ -93,11 +101,11 @@ def test_no_offset_and_no_droop_give_twice_vset():
 
 
 def test_offset_and_droop_raise_the_amplitude_by_their_sum():
-    # held mean = A/2 - offset - 0.5 droop per cycle, so A = 2 (vset + offset + droop / 2)
-    offset, droop_rate = 1e-3, 20.0
-    channel = ideal_channel(offsets=(offset,), droop_rate=droop_rate)
+    # held mean = A/2 - offset - mean below peak, so A = 2 (vset + offset + mean below peak)
+    offset, below = 1e-3, 0.7e-3
+    channel = ideal_channel(offsets=(offset,), mean_to_peak=(below,))
     point = channel.regulate(120e-9, FREQUENCY)
-    expected = 2 * (VSET + offset + 0.5 * droop_rate / FREQUENCY)
+    expected = 2 * (VSET + offset + below)
     assert point.amplitude == pytest.approx(expected, rel=1e-9)
 
 
@@ -278,9 +286,10 @@ def test_deck_without_its_includes_is_refused(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- budget and records
 def test_budget_terms_add_to_the_departure_from_twice_vset():
-    channel = ideal_channel(divider=0.98, offsets=(0.5e-3,), droop_rate=20.0)
+    channel = ideal_channel(divider=0.98, offsets=(0.5e-3,), mean_to_peak=(0.7e-3,))
     result = sweeps.budget(channel)
-    assert result["departure_pct"] == pytest.approx(sum(result["terms"].values()), abs=0.05)
+    # first order: the cross terms of 2 % and 1.6 % leave about 0.05 %
+    assert result["departure_pct"] == pytest.approx(sum(result["terms"].values()), abs=0.1)
     assert result["terms"]["detector divider Cd / (Cd + Cin)"] == pytest.approx(100 * (1 / 0.98 - 1), rel=1e-9)
     assert result["terms"]["erramp offset"] == 0.0
 
@@ -307,15 +316,15 @@ def test_values_without_the_mismatch_row_fail(tmp_path):
 # ---------------------------------------------------------------- large-signal step
 def test_fast_droop_step_matches_the_small_signal_time():
     # with a droop far faster than the loop, the held level follows each cycle's peak
-    channel = ideal_channel(Exponential(rate=0.35e6), 1.2e4, 30e3, droop_rate=1e6, mean_fraction=0.0)
+    channel = ideal_channel(Exponential(rate=0.35e6), 1.2e4, 30e3, droop_rate=1e6)
     small = channel.settling_time(404e-9, 400e-9, FREQUENCY, band=1e-3)
     large = channel.step_settling(404e-9, 400e-9, FREQUENCY, band=1e-3)
     assert large == pytest.approx(small, abs=1.5 / FREQUENCY)
 
 
 def test_slow_droop_holds_the_loop_back():
-    fast = ideal_channel(droop_rate=1e6, mean_fraction=0.0).step_settling(400e-9, 200e-9, FREQUENCY)
-    slow = ideal_channel(droop_rate=30.0, mean_fraction=0.0).step_settling(400e-9, 200e-9, FREQUENCY)
+    fast = ideal_channel(droop_rate=1e6).step_settling(400e-9, 200e-9, FREQUENCY)
+    slow = ideal_channel(droop_rate=30.0).step_settling(400e-9, 200e-9, FREQUENCY)
     # the loop sees only the droop, 1.5 mV a cycle, while the output sits below the held level
     assert slow > 2 * fast
 
