@@ -13,7 +13,7 @@ Kosvane turns the motional current of a resonant pressure or density sensor,
 40 to 400 nA peak at 10 to 50 kHz, into a differential sine of 150 mV peak held
 within 1 dB, for the frequency counter that follows. It is built in SKY130 from
 the 1.8 V devices, res_high_po and cap_mim_m3_1, runs from 1.71 to 1.89 V over
--40 to 105 C, draws about 255 uW and has no trim.
+-40 to 105 C, draws 254 uW at tt and has no trim.
 
 A transimpedance amplifier (tia, 250 kOhm) takes the sensor current. A Gilbert
 quad (vga), whose gain rises with the current ipwl injected at one pair's
@@ -127,8 +127,9 @@ says which. The model row compares the model with the channel in the same run.
 .. include:: characteristics.rst
 
 The drawn generator is signed off on its own. Its row, pwl_law (ipwl in dB
-against ictrl, largest error from its line), reads RUN_PWL on the extracted
-block, against at most 1.5 dB.
+against ictrl, largest error from its line), reads 0.84 to 1.00 dB over the
+corners on the extracted block, against at most 1.5 dB (``signoff run
+signoff/pwl_exp.toml`` of commit 2e969b4, SIGNOFF PASS).
 
 5. Typical performance curves
 =============================
@@ -185,13 +186,14 @@ The model is compared with the channel at 10, 20 and 50 kHz in the table below.
 
 .. include:: band_comparison.rst
 
-The small-signal settling time of the model, linearised at the final level, is
-MODEL_SETTLE for the 6 dB steps at tt, against the settle bench's TRANSISTOR_SETTLE.
-A 6 dB downward step is a large signal for the detector, whose held level falls
-only at the droop rate of about 30 mV/ms, so the channel takes longer than the
-linearised loop. The noise, SNR and jitter figures of the model are estimates
-from the TIA's .noise through the VGA's response; the full sweeps are in
-model_results.rst.
+The model's settling time for the two 6 dB downward steps at tt, linearised at
+the final level, is 0.30 and 0.24 ms, against 0.75 and 0.69 ms on the settle
+bench. A 6 dB downward step is a large signal for the detector: its held level
+falls only at the droop rate of about 30 mV/ms, so the loop sees a small error
+until the held level meets the new peaks. With the droop as a slew the model
+gives 0.65 ms for both steps at tt (model_results.rst, section 3). The noise,
+SNR and jitter figures of the model are estimates from the TIA's .noise through
+the VGA's response; the full sweeps are in model_results.rst.
 
 7. Application notes
 ====================

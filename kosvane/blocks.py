@@ -166,10 +166,7 @@ def read_vga(folder, text):
 
 
 def read_outamp(folder, text):
-    pairs = _echoed(text, "pair", 3)
-    if np.any(pairs[:, 2] <= 0) or np.any(pairs[:, 1] <= 0):
-        raise BlockError("outamp: pair gm or current not positive")
-    gains, shares = [], []
+    gains, shares, thirds = [], [], []
     for index in range(len(OUTAMP_SINKS)):
         data = _table(Path(folder) / f"outamp_{index}.txt", ["vga", "positive", "output"])
         vga = _cycles(data, "vga", 20e3, 5)
@@ -180,8 +177,25 @@ def read_outamp(folder, text):
         share = _settled(f"outamp run {index}, outp share", positive[0] / output[0], positive[1] / output[1])
         gains.append(gain)
         shares.append(share)
-    gm_over_id = float(np.mean(pairs[:, 1] / pairs[:, 2]))
-    return model.Outamp(OUTAMP_SINKS, tuple(gains), tuple(shares), gm_over_id)
+        thirds.append(_third_order(data, 20e3, 5))
+    return model.Outamp(OUTAMP_SINKS, tuple(gains), tuple(shares), tuple(thirds))
+
+
+def _third_order(data, frequency, cycles):
+    """third of output = c (x + third x^3), x the VGA output, over the last cycles.
+
+    Only odd terms are fitted. In this run outamp's gates come out of reset
+    off balance, as the VGA output settles from enable with ipwl already set,
+    and the output carries a second harmonic near -40 dBc that the channel
+    does not show.
+    """
+    window = data["t"] >= data["t"][-1] - cycles / frequency
+    inputs = data["vga"][window] - data["vga"][window].mean()
+    outputs = data["output"][window] - data["output"][window].mean()
+    (first, third), *_ = np.linalg.lstsq(np.column_stack([inputs, inputs ** 3]), outputs, rcond=None)
+    if first <= 0:
+        raise BlockError("outamp: no gain in the fitted transfer")
+    return float(third / first)
 
 
 def _fit_network(frequency, ratio):

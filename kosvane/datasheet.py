@@ -23,6 +23,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 from matplotlib.patches import FancyBboxPatch  # noqa: E402
 
 from kosvane import measure  # noqa: E402
@@ -101,6 +102,11 @@ def block_diagram(path, run):
 
 
 # ---------------------------------------------------------------- curves
+def _level_axis(axes):
+    axes.set_xscale("log")
+    axes.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
+    axes.set_xticks([40, 70, 120, 220, 400], ["40", "70", "120", "220", "400"])
+
 def _vga_law(signoff, corner):
     """ictrl (uA) and VGA gain (dB) printed by the vga_law bench."""
     log = _need(Path(signoff) / "spec" / "vga_law" / corner / "run.log").read_text()
@@ -151,7 +157,7 @@ def amplitude(signoff, records, path, run):
         if not points:
             raise DatasheetError(f"band at tt: no {frequency} amplitudes")
         left.plot(*zip(*points), "s", color=colour, markersize=4, label=f"{frequency}Hz, transistors")
-    left.set_xscale("log")
+    _level_axis(left)
     left.set_xlabel("motional current (nA peak)")
     left.set_ylabel("regulated output (mV peak diff)")
     left.set_title("tt", fontsize=9)
@@ -180,7 +186,7 @@ def thd(signoff, records, values, path, run):
         points = [(40, values[("thd_40na", corner)][0]), (400, values[("thd_400na", corner)][0])]
         axes.plot(*zip(*points), "o", color=COLOURS[corner], label=f"{corner}, transistors")
     axes.axhline(-36, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xscale("log")
+    _level_axis(axes)
     axes.set_xlabel("motional current (nA peak)")
     axes.set_ylabel("THD at 20 kHz (dBc)")
     axes.grid(True, linewidth=0.3)

@@ -144,6 +144,8 @@ class Vga:
         object.__setattr__(self, "_curves", curves)
 
     def gain(self, ipwl, frequency):
+        """Gain at ipwl, held at the end of the table: past the VGA's ipwl limit no more current flows."""
+        ipwl = min(max(ipwl, self.current[0]), self.current[-1])
         values = [float(curve(ipwl)) for curve in self._curves]
         return float(np.interp(frequency, self.frequencies, values))
 
@@ -175,11 +177,15 @@ class Vga:
 # ---------------------------------------------------------------- outamp
 @dataclass(frozen=True)
 class Outamp:
-    """Resistor-loaded pair: gain gm R_L, the share of outp in the differential swing, pair gm/ID."""
+    """Resistor-loaded pair: gain gm R_L and the share of outp in the differential swing.
+
+    Its large-signal transfer is y = gain (x + third x^3), the pair's odd
+    transfer, with third fitted to the run at each setting.
+    """
     current: tuple
     gains: tuple
     shares: tuple
-    gm_over_id: float
+    third: tuple = (0.0,)
 
     def gain(self, ipwl):
         return float(np.interp(ipwl, self.current, self.gains))
@@ -187,10 +193,10 @@ class Outamp:
     def share(self, ipwl):
         return float(np.interp(ipwl, self.current, self.shares))
 
-    def transfer(self, differential_input):
-        """Pair as tanh: Delta I = I_tail tanh(v gm/ID / 2), scaled to the small-signal gain of one."""
-        half = self.gm_over_id / 2
-        return np.tanh(differential_input * half) / half
+    def transfer(self, differential_input, ipwl):
+        """Output over the small-signal gain, for a differential input."""
+        third = float(np.interp(ipwl, self.current[:len(self.third)], self.third))
+        return differential_input + third * differential_input ** 3
 
 
 # ---------------------------------------------------------------- detector
@@ -375,7 +381,7 @@ class Channel:
         phase = 2 * np.pi * np.arange(points) / points
         vga_gain = self.vga.gain(point.ipwl, frequency)
         vga = vga_gain * self.vga.transfer(point.ipwl, point.tia_amplitude, phase)
-        output = self.outamp.transfer(vga) * self.outamp.gain(point.ipwl)
+        output = self.outamp.transfer(vga, point.ipwl) * self.outamp.gain(point.ipwl)
         lines = np.abs(np.fft.rfft(output - output.mean()))
         return lines[1:harmonics + 1] / lines[1]
 

@@ -45,7 +45,7 @@ def ideal_channel(law=None, integrator=1.2e4, resistance=30e3, **detector):
     settings = dict(divider=1.0, corner=1e-6, droop_rate=0.0, frequencies=(20e3,), offsets=(0.0,),
                     mean_to_peak=(0.0,))
     settings.update(detector)
-    outamp = model.Outamp((0.0, 20e-6), (5.0, 5.0), (0.5, 0.5), 12.5)
+    outamp = model.Outamp((0.0, 20e-6), (5.0, 5.0), (0.5, 0.5))
     erramp = model.Erramp(0.0, math.inf, resistance, integrator)
     return model.Channel(flat_tia(), law or Exponential(), linear_vga(), outamp,
                          model.Detector(**settings), erramp, VSET, control_max=20e-6)
@@ -183,19 +183,23 @@ def test_agreement_refuses_missing_or_bad_amplitudes():
 
 
 # ---------------------------------------------------------------- spectrum and noise
-def test_linear_blocks_give_no_harmonics_and_tanh_gives_odd_ones():
+def test_linear_blocks_give_no_harmonics_and_a_cubic_gives_the_third():
     channel = ideal_channel()
     inputs = np.linspace(-0.2, 0.2, 81)
     linear = model.Vga(channel.vga.current, channel.vga.frequencies, channel.vga.gains,
                        (0.0, 20e-6), (inputs, inputs), (inputs, inputs),
                        channel.vga.response_frequency, channel.vga.response)
-    channel = model.Channel(channel.tia, channel.pwl, linear, channel.outamp, channel.detector,
+    lines = model.Channel(channel.tia, channel.pwl, linear, channel.outamp, channel.detector,
+                          channel.erramp, VSET, control_max=20e-6).spectrum(120e-9, FREQUENCY)
+    assert max(lines[1:]) < 1e-9
+    # y = x - 2 x^3: HD3 = 2 a^2 / 4 over 1 - 3 * 2 a^2 / 4 for an input of peak a
+    cubic = model.Outamp((0.0, 20e-6), (5.0, 5.0), (0.5, 0.5), (-2.0, -2.0))
+    channel = model.Channel(channel.tia, channel.pwl, linear, cubic, channel.detector,
                             channel.erramp, VSET, control_max=20e-6)
     lines = channel.spectrum(120e-9, FREQUENCY)
-    # outamp's tanh: HD3 of v gm/ID / 2 = x is x^2 / 12 for small x
-    vga_amplitude = channel.regulate(120e-9, FREQUENCY).amplitude / 5
-    x = vga_amplitude * 12.5 / 2
-    assert lines[2] == pytest.approx(x ** 2 / 12, rel=0.05)
+    point = channel.regulate(120e-9, FREQUENCY)
+    vga = point.tia_amplitude * channel.vga.gain(point.ipwl, FREQUENCY)
+    assert lines[2] == pytest.approx((2 * vga ** 2 / 4) / (1 - 6 * vga ** 2 / 4), rel=1e-6)
     assert lines[1] < 1e-9 and lines[3] < 1e-9
 
 

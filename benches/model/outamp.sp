@@ -1,4 +1,4 @@
-model_outamp: outamp gain, output share and pair gm/ID in operation
+model_outamp: outamp gain, output share and transfer in operation
 * ---------------------------------------------------------------------------
 * outamp.sp: VGA and outamp transients at three gain settings
 * ---------------------------------------------------------------------------
@@ -52,9 +52,6 @@ while k < 3
   reset
   save v(vga_outp) v(vga_outn) v(outp) v(outn)
   tran 0.167u 2m 0 0.167u
-  let gm = @m.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let id = @m.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-  echo "pair $&k $&gm $&id"
   let vga = v(vga_outp) - v(vga_outn)
   let positive = v(outp)
   let output = v(outp) - v(outn)

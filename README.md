@@ -44,52 +44,67 @@ constant-gm bias, so that its outputs keep their DC with no input.
 
 The table below gives the worst figure of each row over the corners tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and
-ff_hot (ff, 1.89 V, 105 C, low). Every channel figure is simulated with pwl_exp
-extracted from its drawing (Magic, capacitance only) and the other blocks from
-their netlists in cells/, with estimated wire loads on the nets between blocks.
-The figures were made by `signoff run signoff/kosvane.toml` in `.ci/run` on a
-clean clone of commit 467c16a on 2026-12-23, which ended at SIGNOFF OPEN with only
-model_agreement open. The rows of the project's own are marked so.
+ff_hot (ff, 1.89 V, 105 C, low), with its source. "Schematic, extracted" means
+the blocks' netlists in cells/ with estimated wire loads, and pwl_exp extracted
+from its drawing (Magic, capacitance only); "schematic" means a block bench
+without pwl_exp. The figures were made by `signoff run signoff/kosvane.toml` on
+commit 2e969b4 on 2026-12-23 (22 minutes on 8 cores, beside other runs), which
+ended at SIGNOFF PASS. The rows of the project's own are marked so. The
+datasheet gives every row's minimum, typical and maximum.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: output peak at 120 nA, typical | 142.5 to 157.5 mV | 153.98 mV | tt | met |
-| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.17 to 154.37 mV | all | met |
-| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.015 dB | ff_hot | met |
-| vga_law_error: largest error from the fitted line | at most 1.5 dB | 0.43 dB | ff_hot | met |
-| vga_law_span: span of the fitted line | at least 26 dB | 31.15 dB | ff_hot | met |
-| mismatch_sigma: output sigma, 30 samples | at most 7.5 mV | 3.39 mV | tt | met |
-| thd_40na | at most -36 dBc | -52.4 dBc | ss_cold | met |
-| thd_400na | at most -36 dBc | -40.2 dBc | ss_cold | met |
-| settle_high: 400 to 200 nA | at most 3 ms | 0.75 ms | tt | met |
-| settle_low: 80 to 40 nA | at most 3 ms | 0.69 ms | tt | met |
-| settle_ratio | at most 1.5 | 1.08 | tt | met |
-| power | at most 500 uW | 254 uW | tt | met |
-| tia_phase_margin | at least 55 deg | 70.6 deg | ff_hot | met |
-| detector_phase_margin | at least 45 deg | 87.8 deg | ss_cold | met |
-| loop_overshoot: 2 dB steps | at most 25 % | 0.15 % | ff_hot | met |
-| loop_limit_cycle: envelope ripple | at most 1 % | 0.45 % | ff_hot | met |
-| startup: every tail current after ramps and enable, whole channel | at least 90 % | 96.7 % | ss_cold | met |
-| model_agreement | at most 3 % | none | | open: no model bench yet |
-| regulation_tight (stretch) | at most 0.5 dB | 0.015 dB | ff_hot | met |
-| drift (stretch) | at most 2 % | 0.71 % | tt | met |
-| thd_400na_mismatch (own): every one of 30 samples | at most -36 dBc | -37.2 dBc | tt, sample 16 | met |
-| output_balance (own): outp against outn, 10 to 50 kHz | at most 1 % | 0.010 % | tt | met |
-| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.9 to 154.5 mV | all | met |
-| recovery_ramp (own): after a 1 ms supply ramp | at most 3 ms | 1.35 ms | ff_hot | met |
-| recovery_no_input (own): 3 ms without input, then 40 nA | at most 3 ms | 1.64 ms | tt | met |
-| recovery_up20 (own): 40 to 400 nA | at most 3 ms | 1.52 ms | tt | met |
-| recovery_up_high, recovery_up_low (own): 200 to 400, 40 to 80 nA | at most 3 ms | 1.38 ms | ff_hot | met |
-| thd_400na_ff_low_supply (own): ff_hot at 1.71 V | at most -36 dBc | -49.6 dBc | ff_hot, 1.71 V | met |
-| reset_trip (own): vdd of the supply-good trip | at most 1.6 V | 1.40 V | ss_cold | met |
-| release_dead_band (own): release threshold above vset | 5 to 16 mV | 9.9 to 12.2 mV | all | met |
-| release_dead_band_sigma (own): 30 samples | at most 1.5 mV | 1.19 mV | tt | met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt: output peak at 120 nA, typical | 142.5 to 157.5 mV | 153.98 mV | tt | schematic, extracted | met |
+| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.17 to 154.37 mV | all | schematic, extracted | met |
+| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.015 dB | ff_hot | schematic, extracted | met |
+| vga_law_error: largest error from the fitted line | at most 1.5 dB | 0.43 dB | ff_hot | schematic, extracted | met |
+| vga_law_span: span of the fitted line | at least 26 dB | 31.15 dB | ff_hot | schematic, extracted | met |
+| mismatch_sigma: output sigma, 30 samples | at most 7.5 mV | 3.39 mV | tt | schematic, extracted | met |
+| thd_40na | at most -36 dBc | -52.4 dBc | ss_cold | schematic, extracted | met |
+| thd_400na | at most -36 dBc | -40.2 dBc | ss_cold | schematic, extracted | met |
+| settle_high: 400 to 200 nA | at most 3 ms | 0.75 ms | tt | schematic, extracted | met |
+| settle_low: 80 to 40 nA | at most 3 ms | 0.69 ms | tt | schematic, extracted | met |
+| settle_ratio | at most 1.5 | 1.08 | tt | schematic, extracted | met |
+| power | at most 500 uW | 253.5 uW | tt | schematic, extracted | met |
+| tia_phase_margin | at least 55 deg | 70.6 deg | ff_hot | schematic | met |
+| detector_phase_margin | at least 45 deg | 87.8 deg | ss_cold | schematic | met |
+| loop_overshoot: 2 dB steps | at most 25 % | 0.15 % | ff_hot | schematic, extracted | met |
+| loop_limit_cycle: envelope ripple | at most 1 % | 0.45 % | ff_hot | schematic, extracted | met |
+| startup: every tail current after ramps and enable, whole channel | at least 90 % | 96.7 % | ss_cold | schematic, extracted | met |
+| model_agreement: model against the channel at 40, 120, 400 nA | at most 3 % | 0.11 % | tt | model, and schematic, extracted | met |
+| regulation_tight (stretch) | at most 0.5 dB | 0.015 dB | ff_hot | schematic, extracted | met |
+| drift (stretch) | at most 2 % | 0.71 % | tt | schematic, extracted | met |
+| thd_400na_mismatch (own): every one of 30 samples | at most -36 dBc | -37.2 dBc | tt, sample 16 | schematic, extracted | met |
+| output_balance (own): outp against outn, 10 to 50 kHz | at most 1 % | 0.010 % | tt | schematic | met |
+| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.9 to 154.5 mV | all | schematic, extracted | met |
+| recovery_ramp (own): after a 1 ms supply ramp | at most 3 ms | 1.35 ms | ff_hot | schematic, extracted | met |
+| recovery_no_input (own): 3 ms without input, then 40 nA | at most 3 ms | 1.47 ms | tt | schematic, extracted | met |
+| recovery_up20 (own): 40 to 400 nA | at most 3 ms | 1.53 ms | tt | schematic, extracted | met |
+| recovery_up_high, recovery_up_low (own): 200 to 400, 40 to 80 nA | at most 3 ms | 1.38 ms | tt | schematic, extracted | met |
+| thd_400na_ff_low_supply (own): ff_hot at 1.71 V | at most -36 dBc | -49.6 dBc | ff_hot, 1.71 V | schematic, extracted | met |
+| reset_trip (own): vdd of the supply-good trip | at most 1.6 V | 1.40 V | ss_cold | schematic | met |
+| release_dead_band (own): release threshold above vset | 5 to 16 mV | 9.9 to 12.2 mV | all | schematic | met |
+| release_dead_band_sigma (own): 30 samples | at most 1.5 mV | 1.19 mV | tt | schematic | met |
+| band (own): 10 and 50 kHz, 40 to 400 nA, against 20 kHz at 120 nA | at most 1 dB | 0.16 dB | tt | schematic, extracted | met |
+
+The model (kosvane/model.py) is built at each corner from block runs alone and
+compared with the channel in the same run: its regulated amplitude lies within
+0.10 to 0.11 % of the channel's at 40, 120 and 400 nA, and within 0.95 % of the
+band bench's at 10 and 50 kHz (doc/band_comparison.rst). The model's sweeps
+over 10 to 50 kHz and 40 to 400 nA, its spectra, noise and error budget are in
+doc/model_results.rst and doc/budget.rst, from `make model`.
 
 The drawn generator has its own configuration. `signoff run signoff/pwl_exp.toml`
-ends at SIGNOFF PASS (run on 2026-12-23, 9 s): DRC in KLayout and Magic, LVS,
+on the same commit ended at SIGNOFF PASS (9 s): DRC in KLayout and Magic, LVS,
 extraction, the planted layout fault caught, and its law row, pwl_law at most
 1.5 dB, at 0.84 to 1.00 dB over the corners on the extracted block. It covers
 3238 um2.
+
+Three planted faults are caught: tia_miller_small (a Miller capacitor too
+small, caught by tia_phase_margin), pwl_exp_swapped_sinks (two breakpoint sinks
+of the drawing on each other's segment, caught by vga_law_error at 2.35 to
+3.75 dB; it moves the model's fitted law) and pwl_exp_narrow_sink (caught by
+LVS in signoff/pwl_exp.toml).
 
 The plot below shows the loop bench at typical, as `make sim` draws it: the
 output and its per-cycle amplitude while the motional current falls from 400 to
@@ -102,11 +117,11 @@ KLayout from the GDS (`make layout`).
 
 ![pwl_exp layout](doc/pwl_exp_layout.png)
 
-The open items stand in signoff/pending, each with its best figure: the model
-and its bench, the model-moving fault, the band bench at 10 and 50 kHz, THD
-under mismatch at ss_cold, reset after a supply dropout, the ramp hold's ratio,
-the outamp gate bias over seconds, and a model-bin question at ss. The run
-therefore ends at SIGNOFF OPEN.
+The open items stand in signoff/pending, each with its best figure: THD under
+mismatch at ss_cold (make mismatch-corners, outside the sign-off's rows), reset
+after a supply dropout, the ramp hold's ratio, the outamp gate bias over
+seconds, and a model-bin question at ss. None of them is a row of the sign-off
+configurations, which therefore end at SIGNOFF PASS.
 
 ## 3. Use
 
@@ -143,7 +158,7 @@ KLayout or the kit is missing.
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off. This stage ends at SIGNOFF OPEN, with the open rows in signoff/pending |
+| signoff | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off. Both configurations end at SIGNOFF PASS; the open items of signoff/pending are not rows of either |
 | ngspice 45 | Every bench, and the gm/ID sweeps |
 | Magic, Netgen, KLayout | DRC, LVS and extraction of pwl_exp (run by signoff); KLayout also draws the layout picture |
 | SKY130 (sky130A under PDK_ROOT) | Device models and rule decks |
@@ -196,3 +211,14 @@ release.
 
 The bench pwl_law, the law of pwl_exp alone, is the row of signoff/pwl_exp.toml
 and also runs with `signoff sim signoff/kosvane.toml pwl_law`.
+
+vcm, the TIA's reference and the VGA's second input, is a divider node with
+3 pF of bypass, and the VGA's input gates couple the signal onto it: 2.7 % of
+the TIA output at 10 kHz and 12 % at 56 kHz at tt (doc/notes/vcm_signal.md).
+The loop takes the gain change and no row moves; the model uses the TIA's
+transimpedance as simulated rather than Rf and Cf alone.
+
+The model's settling time of a 6 dB downward step, linearised, is 0.2 to
+0.4 ms, well below the settle bench's 0.75 ms at tt: the detector's held level
+falls only at its droop rate of about 30 mV/ms. With the droop as a slew the
+model gives 0.65 ms at tt.
