@@ -145,11 +145,11 @@ def read_pwl(folder):
 
 
 def read_vga(folder, text):
-    rows = _echoed(text, "gain", 10)
+    rows = _echoed(text, "gain", 4)
     current = rows[:, 0]
     if np.any(np.diff(current) <= 0):
         raise BlockError("VGA: ipwl does not rise along the sweep")
-    gains = rows[:, 3:6].T
+    gains = rows[:, 1:4].T
     if np.any(gains <= 0):
         raise BlockError("VGA: a gain is not positive")
     currents, inputs, outputs = [], [], []
@@ -165,7 +165,7 @@ def read_vga(folder, text):
                      wide["t"], wide["response"])
 
 
-def read_outamp(folder, text):
+def read_outamp(folder):
     gains, shares, thirds = [], [], []
     for index in range(len(OUTAMP_SINKS)):
         data = _table(Path(folder) / f"outamp_{index}.txt", ["vga", "positive", "output"])
@@ -298,7 +298,8 @@ def build(corner):
     """Run every block deck at the corner and return the channel model and its fit errors."""
     pwl, pwl_error = read_pwl(_ran("pwl", corner))
     vga = read_vga(corner.folder, run("vga", corner))
-    outamp = read_outamp(corner.folder, run("outamp", corner))
+    run("outamp", corner)
+    outamp = read_outamp(corner.folder)
     run("detector", corner)
     detector = read_detector(corner.folder)
     run("tia", corner)

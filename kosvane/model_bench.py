@@ -98,7 +98,8 @@ def parameters(channel):
 def mismatch(corner):
     """Offsets of detector and erramp and outp's share, for one mismatch sample."""
     try:
-        outamp = blocks.read_outamp(corner.folder, blocks.run("outamp", corner))
+        blocks.run("outamp", corner)
+        outamp = blocks.read_outamp(corner.folder)
         blocks.run("detector", corner)
         detector = blocks.read_detector(corner.folder)
         erramp = blocks.read_erramp(corner.folder, blocks.run("erramp", corner))

@@ -240,9 +240,10 @@ def test_garbled_block_results_fail(tmp_path, case):
 
 @pytest.mark.parametrize("text", [
     "",
-    "gain 1e-6 2e-5 1e-6 0.45 0.45 0.44 4.9 4.9 4.9\n",
-    "gain 1e-6 2e-5 1e-6 0.45 0.45 0.44 4.9 4.9 4.9 0.5x\n",
-    "gain 1e-6 2e-5 1e-6 0.45 0.45 nan 4.9 4.9 4.9 0.5\n",
+    "gain 1e-6 0.45 0.45\n",
+    "gain 1e-6 0.45 0.45 0.44x\n",
+    "gain 1e-6 0.45 nan 0.44\n",
+    "gain 2e-6 0.90 0.90 0.88\ngain 1e-6 0.45 0.45 0.44\n",
 ])
 def test_garbled_echo_lines_fail(tmp_path, text):
     with pytest.raises(BlockError):

@@ -1,6 +1,6 @@
-model_vga: VGA and outamp gain against ipwl, and the VGA's DC transfer
+model_vga: VGA gain against ipwl, its response and its DC transfer
 * ---------------------------------------------------------------------------
-* vga.sp: small-signal gains and large-signal transfer of vga and outamp
+* vga.sp: small-signal gain and large-signal transfer of the VGA
 * ---------------------------------------------------------------------------
 * ipwl is sunk from the pin by an NMOS mirror, so that past the VGA's ipwl
 * limit the sink leaves saturation as pwl_exp's outputs do, and a 0 V meter
@@ -40,7 +40,7 @@ xinn  outn  sensen 0 detector_input
 .control
 set num_threads=1
 
-* gains at 10 to 50 kHz, ipwl 0.1 to 10 uA
+* gains at 10, 20 and 50 kHz, ipwl 0.1 to 10 uA
 compose sinks values 0.1u 0.25u 0.5u 0.75u 1u 1.5u 2u 2.5u 3u 3.5u 4u 4.5u 5u 5.5u 6u 6.5u 7u 7.5u 8u 8.5u 9u 9.5u 10u
 let count = length(sinks)
 let k = 0
@@ -49,21 +49,13 @@ while k < count
   alter isink dc = $&value
   op
   let ipwl = i(vmeas)
-  let gmpair = @m.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let idpair = @m.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-  set point = "$&ipwl $&gmpair $&idpair"
+  set point = "$&ipwl"
   ac lin 9 10k 50k
   let vga = mag((v(vga_outp) - v(vga_outn)) / (v(inp) - v(vcm)))
-  let out = mag((v(outp) - v(outn)) / (v(vga_outp) - v(vga_outn)))
-  let share = mag(v(outp) / (v(outp) - v(outn)))
   let vga10 = vga[0]
   let vga20 = vga[2]
   let vga50 = vga[8]
-  let out10 = out[0]
-  let out20 = out[2]
-  let out50 = out[8]
-  let share20 = share[2]
-  echo "gain $point $&vga10 $&vga20 $&vga50 $&out10 $&out20 $&out50 $&share20"
+  echo "gain $point $&vga10 $&vga20 $&vga50"
   destroy all
   setplot const
   let k = k + 1
