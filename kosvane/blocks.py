@@ -30,6 +30,8 @@ OUTAMP_SINKS = (0.7e-6, 2.5e-6, 6.5e-6)
 # frequency and source amplitude of each detector run (benches/model/detector.sp)
 DETECTOR_RUNS = ((20e3, 0.070), (20e3, 0.078), (20e3, 0.086), (10e3, 0.078), (50e3, 0.078))
 SETTLED = 1e-3
+# a step of the ipwl sink that moves ipwl by less than this has met the VGA's limit
+LIMIT_STEP = 1e-3
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|could not find include|undefined parameter|no such variable|"
                     r"can't evaluate|wrong format", re.I | re.M)
@@ -146,10 +148,13 @@ def read_pwl(folder):
 
 def read_vga(folder, text):
     rows = _echoed(text, "gain", 4)
-    current = rows[:, 0]
-    if np.any(np.diff(current) <= 0):
+    # past the VGA's ipwl limit the sink asks for more and no more flows; the table ends there
+    rising = np.concatenate([[True], rows[1:, 0] > rows[:-1, 0] * (1 + LIMIT_STEP)])
+    end = len(rows) if rising.all() else int(np.argmin(rising))
+    if end < 5:
         raise BlockError("VGA: ipwl does not rise along the sweep")
-    gains = rows[:, 1:4].T
+    current = rows[:end, 0]
+    gains = rows[:end, 1:4].T
     if np.any(gains <= 0):
         raise BlockError("VGA: a gain is not positive")
     currents, inputs, outputs = [], [], []

@@ -26,7 +26,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 from matplotlib.patches import FancyBboxPatch  # noqa: E402
 
-from kosvane import measure  # noqa: E402
+from kosvane import measure, sweeps  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -48,12 +48,7 @@ def _need(path):
 
 
 def _figures(log):
-    figures = {}
-    for line in _need(log).read_text().splitlines():
-        match = re.match(r"\s*(\w+) = (\S+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return sweeps.figures(_need(log))
 
 
 def _save(figure, path):

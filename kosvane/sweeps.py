@@ -104,13 +104,14 @@ def record(channel, path):
 
 
 # ---------------------------------------------------------------- reading runs
-def _figures(log):
-    figures = {}
+def figures(log):
+    """The `name = number` lines of a bench or command log."""
+    found = {}
     for line in Path(log).read_text().splitlines():
         match = re.match(r"\s*(\w+) = (\S+)\s*$", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+            found[match.group(1)] = float(match.group(2))
+    return found
 
 
 def read_sweeps(folder):
@@ -130,11 +131,11 @@ def read_mismatch(folder):
         raise SystemExit(f"sweeps: {len(samples)} mismatch samples in {folder}, 30 expected")
     values = {name: [] for name in MISMATCH_FIGURES}
     for sample in samples:
-        figures = _figures(sample / "command.log")
+        printed = figures(sample / "command.log")
         for name in MISMATCH_FIGURES:
-            if name not in figures:
+            if name not in printed:
                 raise SystemExit(f"sweeps: {sample.name} printed no {name}")
-            values[name].append(figures[name])
+            values[name].append(printed[name])
     return values
 
 

@@ -337,3 +337,9 @@ def test_slow_droop_holds_the_loop_back():
 def test_large_signal_step_refuses_an_upward_step():
     with pytest.raises(ModelError):
         ideal_channel().step_envelope(200e-9, 400e-9, FREQUENCY)
+
+
+def test_vga_gain_is_held_past_its_table():
+    vga = linear_vga()
+    assert vga.gain(30e-6, FREQUENCY) == pytest.approx(vga.gain(20e-6, FREQUENCY), rel=1e-12)
+    assert vga.gain(-1e-6, FREQUENCY) == pytest.approx(vga.gain(0.0, FREQUENCY), abs=1e-12)
