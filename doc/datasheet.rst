@@ -151,8 +151,8 @@ plot carries the run that made it in its lower right corner.
 .. figure:: thd.png
 
    THD of the regulated output at 20 kHz: the thd bench on transistors at 40
-   and 400 nA (points) and the model (lines). The dashed line is the
-   -36 dBc limit.
+   and 400 nA (points) and the model from the VGA's DC transfer and outamp's
+   odd transfer (lines). The dashed line is the -36 dBc limit.
 
 .. figure:: settling.png
 
@@ -178,7 +178,10 @@ for the control current that the gain chain asks for. The model bench runs the
 blocks and the channel at each corner and compares them (row model_agreement).
 
 The output departs from twice vset by the terms below. The detector's divider
-and droop raise it, and the offsets move it either way.
+and droop raise it, and the offsets move it either way. The mismatch bench's
+sigma is that of the sign-off run of commit 2e969b4. The root sum square of the
+block terms lies within the spread of a sigma taken from 30 samples (about
+13 %) of the channel's.
 
 .. include:: budget.rst
 
@@ -193,7 +196,9 @@ falls only at the droop rate of about 30 mV/ms, so the loop sees a small error
 until the held level meets the new peaks. With the droop as a slew the model
 gives 0.65 ms for both steps at tt (model_results.rst, section 3). The noise,
 SNR and jitter figures of the model are estimates from the TIA's .noise through
-the VGA's response; the full sweeps are in model_results.rst.
+the VGA's response; at 40 nA they give 36 to 42 dB of SNR and 43 to 89 ns rms
+of zero-crossing jitter over the corners. The full sweeps are in
+model_results.rst.
 
 7. Application notes
 ====================
@@ -229,7 +234,9 @@ larger of 40 and 400 nA (row power).
 While en is low every current is off and CH and CL are held at vss. After en
 rises, reset stays high for about 45 us, so that the coupling capacitors of
 outamp and the detector charge to their running levels, and the loop then
-acquires. The channel regulates within 3 ms of a 1 ms supply ramp with en tied
+acquires. On a supply ramp, reset is held while vdd is below its trip (at most
+1.40 V over the corners, row reset_trip) and while vdd rises faster than about
+1.2 to 2 V/ms. The channel regulates within 3 ms of a 1 ms supply ramp with en tied
 high, of the return of a missing input and of a 20 dB upward step (rows
 recovery_ramp, recovery_no_input, recovery_up20). After vdd drops to 0 V for
 100 us and returns, reset does not rise again; the loop then recovers through

@@ -90,13 +90,22 @@ def block_diagram(path, run):
     arrow((11.4, 1.6), (10.85, 1.6), "hold")
     arrow((8.6, 1.6), (8.05, 1.6), "ictrl")
     arrow((6.9, 2.25), (6.9, 3.8), "ipwl")
-    arrow((9.7, 0.3), (9.7, 1.0), "vset")
+    arrow((9.7, 0.2), (9.7, 1.0))
+    axes.text(9.85, 0.45, "vset", ha="left", va="center", fontsize=7)
     axes.text(1.3, 0.5, "ibias, en, vdd to every block", ha="center", fontsize=7)
     _stamp(axes, run)
     return _save(figure, path)
 
 
 # ---------------------------------------------------------------- curves
+def _index(values, wanted):
+    """Index of the value nearest wanted; the records hold levels as JSON floats."""
+    index = min(range(len(values)), key=lambda position: abs(values[position] - wanted))
+    if abs(values[index] - wanted) > 1e-6 * abs(wanted):
+        raise DatasheetError(f"no {wanted:g} in the record")
+    return index
+
+
 def _level_axis(axes):
     axes.set_xscale("log")
     axes.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
@@ -122,11 +131,12 @@ def gain_law(signoff, records, path, run):
         axes.plot(list(control), list(gain), "o", markersize=3, color=COLOURS[corner],
                   label=f"{corner}, transistors")
         law = records[corner]["law"]
-        axes.plot(law["ictrl_ua"], law["vga_db"], "-", linewidth=1, color=COLOURS[corner],
-                  label=f"{corner}, model")
+        inside = [index for index, value in enumerate(law["ictrl_ua"]) if value <= 10.0 + 1e-9]
+        axes.plot([law["ictrl_ua"][index] for index in inside], [law["vga_db"][index] for index in inside],
+                  "-", linewidth=1, color=COLOURS[corner], label=f"{corner}, model")
     axes.set_xlabel("ictrl (uA)")
     axes.set_ylabel("VGA gain at 20 kHz (dB)")
-    axes.set_xlim(0, 14)
+    axes.set_xlim(0, 10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     _stamp(axes, run)
@@ -138,7 +148,7 @@ def amplitude(signoff, records, path, run):
     tt = records["tt"]
     levels_na = [level * 1e9 for level in tt["levels"]]
     for frequency, colour in ((10e3, "tab:green"), (20e3, "tab:blue"), (50e3, "tab:orange")):
-        row = tt["grid"][tt["frequencies"].index(frequency)]
+        row = tt["grid"][_index(tt["frequencies"], frequency)]
         left.plot(levels_na, [cell["mv"] for cell in row], "-", color=colour,
                   label=f"{frequency / 1e3:g} kHz, model")
     loop = _figures(Path(signoff) / "spec" / "loop" / "tt" / "post.log")
@@ -160,7 +170,7 @@ def amplitude(signoff, records, path, run):
     left.legend(fontsize=6)
     for corner in CORNERS:
         data = records[corner]
-        index = data["levels"].index(120e-9)
+        index = _index(data["levels"], 120e-9)
         right.plot([frequency / 1e3 for frequency in data["frequencies"]],
                    [row[index]["mv"] for row in data["grid"]], "-", color=COLOURS[corner], label=corner)
     right.set_xlabel("resonator frequency (kHz)")
@@ -302,9 +312,9 @@ def band_comparison(signoff, records, run):
         data = records[corner]
         for frequency in (10e3, 20e3, 50e3):
             label = f"{frequency / 1e3:g}k"
-            row = data["grid"][data["frequencies"].index(frequency)]
+            row = data["grid"][_index(data["frequencies"], frequency)]
             for level in (40, 120, 400):
-                value = row[data["levels"].index(level * 1e-9)]["mv"]
+                value = row[_index(data["levels"], level * 1e-9)]["mv"]
                 if frequency == 20e3:
                     transistor = channel[f"channel_{level}_mv"]
                 else:

@@ -179,8 +179,9 @@ def report(records, run_name):
         worst = 0.0
         reference = None
         for frequency, row in zip(data["frequencies"], data["grid"]):
-            if frequency == REFERENCE[1]:
-                reference = row[data["levels"].index(REFERENCE[0])]["mv"]
+            if abs(frequency - REFERENCE[1]) < 1:
+                levels = [abs(level - REFERENCE[0]) for level in data["levels"]]
+                reference = row[levels.index(min(levels))]["mv"]
         for frequency, row in zip(data["frequencies"], data["grid"]):
             cells = []
             for cell in row:
@@ -192,7 +193,7 @@ def report(records, run_name):
         lines += _table(header, rows)
     lines += ["2. Spectra", "----------", "",
               "The table gives the harmonics of the regulated output at 20 kHz in dBc, from the VGA's DC",
-              "transfer and outamp's pair as tanh. THD sums harmonics 2 to 9.", ""]
+              "transfer and outamp's fitted odd transfer. THD sums harmonics 2 to 9.", ""]
     rows = []
     for corner, data in records.items():
         for level, spectrum in data["spectra"].items():

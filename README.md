@@ -34,7 +34,7 @@ with R1 in its source, whose drain current is the control current of pwl_exp.
 
 Three circuits bound the loop's recovery from large events. `reset` is held
 while vdd is below a level trip (1.29 to 1.50 V over the corners) and while vdd
-still rises faster than about 0.4 V/ms, then for 45 us. The detector releases
+still rises faster than about 1.2 to 2 V/ms, then for 45 us. The detector releases
 CH at about 20 nA while the held value is more than about 12 mV above vset, and
 a clamp stops CL just above the largest control current the loop needs. The
 VGA's control current is limited to 0.87 of its pair B tail, tracking the
@@ -89,8 +89,9 @@ datasheet gives every row's minimum, typical and maximum.
 
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
-0.10 to 0.11 % of the channel's at 40, 120 and 400 nA, and within 0.95 % of the
-band bench's at 10 and 50 kHz (doc/band_comparison.rst). The model's sweeps
+0.10 to 0.11 % of the channel's at 40, 120 and 400 nA. The model that
+`make model` builds lies within -0.16 to +0.23 % of the channel at 10, 20 and
+50 kHz (doc/band_comparison.rst, channel figures from the same sign-off run). The model's sweeps
 over 10 to 50 kHz and 40 to 400 nA, its spectra, noise and error budget are in
 doc/model_results.rst and doc/budget.rst, from `make model`.
 
@@ -221,4 +222,9 @@ transimpedance as simulated rather than Rf and Cf alone.
 The model's settling time of a 6 dB downward step, linearised, is 0.2 to
 0.4 ms, well below the settle bench's 0.75 ms at tt: the detector's held level
 falls only at its droop rate of about 30 mV/ms. With the droop as a slew the
-model gives 0.65 ms at tt.
+model gives 0.65 ms for both at tt.
+
+The model's THD at 20 kHz, from the VGA's DC transfer and outamp's odd
+transfer, lies within 1 dB of the thd bench at 40 and 400 nA at tt and
+ss_cold; at ff_hot it reads -58.7 and -54.4 dBc against -58.9 dBc for both on
+transistors. Its noise and jitter are estimates from .noise.
