@@ -176,6 +176,10 @@ gain, V(CL) per ictrl and integrator constant. The regulated amplitude is the
 loop's fixed point, where the held cycle mean equals what erramp needs at vset
 for the control current that the gain chain asks for. The model bench runs the
 blocks and the channel at each corner and compares them (row model_agreement).
+The TIA enters as its simulated transimpedance rather than Rf and Cf alone:
+vcm, its reference, carries 2.7 % of its output at 10 kHz and 12 % at 56 kHz
+through the VGA's input gates, which raises the transimpedance by 1.4 % at
+20 kHz. The loop takes that change and no row moves.
 
 The output departs from twice vset by the terms below. The detector's divider
 and droop raise it, and the offsets move it either way. The mismatch bench's
