@@ -136,9 +136,10 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 | `make model` | Runs the model's block runs at tt, ss_cold and ff_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
 | `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
-The last clean run of `.ci/run` on 8 cores, with an empty HOME, took 14 minutes
-25 seconds, of which `make test` took 865 s; the sign-off runs hold about
-104 CPU minutes.
+The clean run of `.ci/run` on commit bb21b84, on 8 cores with an empty HOME and
+shared/ beside the clone, took 20 minutes 40 seconds, of which `make test` took
+1240 s. Its rows were the same figures as the table of section 2, but for
+model_agreement at 0.096 to 0.113 %; both configurations ended at SIGNOFF PASS.
 
 The targets below run outside CI. Their results, failures included, are
 recorded in doc/corner_runs.rst.
