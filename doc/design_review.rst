@@ -171,7 +171,8 @@ schematic at tt, ss_cold and ff_hot before it was entered.
        0.19 V, and the output regulated 5.1 to 7.3 ms after the ramp.
      - Serious
      - reset is held until vdd passes a level trip from a res_high_po divider and
-       while vdd still rises faster than about 0.4 V/ms, then for its 45 us.
+       while vdd still rises faster than about 1.2 to 2 V/ms (finding 22), then
+       for its 45 us.
      - recovery_ramp (row recovery_ramp) and startup on the whole channel with
        its resonator at every corner; reset_trip (row reset_trip, at most 1.6 V).
    * - 15
@@ -227,7 +228,7 @@ behavioural model of the loop. The findings and what was built follow.
        tap at 2/3 of vdd with a res_high_po pull-up: trips of 1.29 to 1.50 V over
        the corners, skew corners and ss with resistors low. A ramp hold (a 2 pF
        capacitor into a diode) keeps reset high while vdd rises faster than about
-       0.4 V/ms.
+       1.2 to 2 V/ms as built (0.4 V/ms as sketched; finding 22).
      - reset_trip (row reset_trip, at most 1.6 V) at every corner; recovery_ramp
        and startup at every corner.
    * - 18
@@ -298,8 +299,9 @@ only. Each finding below was then run on the channel where a bench allowed.
        within 0.3 % of the others at tt (155.0 to 155.4 mV); the ss_cold run is
        recorded in section 7. A trip near 1.5 vset, as the reviewer proposes,
        brings back finding 18.
-     - The 10 kHz run of section 7 (recorded, not a bench); the band bench at 10
-       and 50 kHz comes with the model.
+     - The 10 kHz run of section 7 (recorded, not a bench), and the band bench
+       (row band, the channel at 10 and 50 kHz from 40 to 400 nA): 0.15 to
+       0.16 dB from the 20 kHz, 120 nA value at every corner.
    * - 22
      - The ramp hold's copy (W 2.2 L 1) and diode (W 0.42 L 19) differ in L, so
        the ratio is 15 to 50 over corners, not 100, and the slope that holds
