@@ -1,17 +1,23 @@
-mismatch: output amplitude of one mismatch sample
+mismatch: amplitude and distortion of one mismatch sample at three levels
 * ---------------------------------------------------------------------------
-* mismatch.sp: channel settled at 120 nA
+* mismatch.sp: one sample at 400, 120 and 40 nA
 * ---------------------------------------------------------------------------
+* 400 nA is reached from enable, 120 and 40 nA by downward steps, so that
+* every window sees a regulated output. One run gives the amplitude at all
+* three levels and THD at 400 and 40 nA, so a corner needs one mismatch set.
+* A step of 0.25 us (200 points a cycle) gave the THD of a 0.1 us step
+* within 0.01 dB at ss_cold, and KLU takes a third off the run.
 
 * levels in nA
-vlevel level 0 pwl(0 120  3m 120)
+vlevel level 0 pwl(0 400  2.5m 400  2.500001m 120  4.5m 120  4.500001m 40  7m 40)
 
 .include fixture.spice
+.options klu
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(level)
-tran 0.17u 3m 0 0.17u
+tran 0.25u 7m 0 0.25u
 let vout = v(outp) - v(outn)
 let level = v(level)
 wrdata mismatch.txt vout level

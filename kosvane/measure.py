@@ -256,10 +256,6 @@ def bench_thd(folder, frequency):
     return _thd_figures(folder, "thd.txt", (40, 400), frequency)
 
 
-def bench_thd_mismatch(folder, frequency):
-    return _thd_figures(folder, "thd_mismatch.txt", (400,), frequency)
-
-
 def _is_level(level, wanted):
     return abs(level - wanted) <= 0.01 * wanted + 1e-6
 
@@ -338,7 +334,8 @@ def bench_mismatch(folder, frequency):
     data = read_wrdata(folder / "mismatch.txt", ["vout", "level"])
     runs = segments(data["t"], data["level"])
     begin, end = _window(_level(runs, 120)[1], frequency)
-    return {"out_mv": amplitude(data["t"], data["vout"], frequency, begin, end) * 1e3}
+    figures = {"out_mv": amplitude(data["t"], data["vout"], frequency, begin, end) * 1e3}
+    return figures | _thd_figures(folder, "mismatch.txt", (400, 40), frequency)
 
 
 def bench_loop_stability(folder, frequency):
@@ -423,7 +420,6 @@ def bench_band(folder, frequency):
 BENCHES = {
     "loop": bench_loop,
     "thd": bench_thd,
-    "thd_mismatch": bench_thd_mismatch,
     "settle": bench_settle,
     "mismatch": bench_mismatch,
     "loop_stability": bench_loop_stability,
