@@ -3,7 +3,9 @@ vga_law: VGA gain in dB against ictrl through pwl_exp, straight-line fit
 * vga_law.sp: gain control law of pwl_exp and vga together
 * ---------------------------------------------------------------------------
 * ictrl (current source with 10 MOhm across it, erramp estimate) is stepped
-* from 0 to 10 uA in 41 points; at each an .ac at 20 kHz gives the
+* in 41 points from 0 to the law's full scale, five times pwl_exp's bias
+* current (10 uA at 2 uA), which follows the constant-gm current as the
+* tails and the clamp do; at each an .ac at 20 kHz gives the
 * differential gain (outp - outn)/(inp - inn) in dB. The bias block supplies
 * vcm and the bias currents as in the channel, so the constant-gm tracking is
 * part of the law, and outamp loads the VGA. Prints fit_err_db (largest
@@ -25,7 +27,8 @@ vin   inp  inx  dc 0 ac 1
 rin   inx  vcm  100
 ictl  ictrl 0   0
 rctl  ictrl 0   10meg
-X1    vdd  0    ictrl ib_pwl ipwl pwl_exp
+vibp  ib_pwl ib_pwlm 0
+X1    vdd  0    ictrl ib_pwlm ipwl pwl_exp
 vipwl ipwlv ipwl 0
 X2    vdd  0    inp vcm ipwlv igm_vga vga_outp vga_outn vga
 X3    vdd  0    vga_outp vga_outn vcm igm_out reset outp outn outamp
@@ -44,7 +47,13 @@ cwn   vga_outn 0 20f
 .control
 set num_threads=1
 let npt = 41
-let xs = 10e-6*vector(npt)/(npt-1)
+op
+let full = 5*i(vibp)
+let fullu = 1e6*full
+set fullstr = "$&full"
+set fullustr = "$&fullu"
+setplot const
+let xs = $fullstr*vector(npt)/(npt-1)
 let gs = vector(npt)
 let ips = vector(npt)
 let k = 0
@@ -71,6 +80,7 @@ let fit_err_db = vecmax(abs(y-my-slope*(x-mx)))
 let span_db = slope*(vecmax(x)-vecmin(x))
 echo "fit_err_db = $&fit_err_db"
 echo "span_db = $&span_db"
+echo "full_scale_ua = $fullustr"
 let ips_ua = ips*1e6
 print xs ips_ua y
 .endc

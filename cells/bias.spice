@@ -109,9 +109,7 @@ XMP0  pgate  pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.5
 XMPC  pgate  on     vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * outputs matched to XMP0, L 4 keeps 0.9 % change over pins 0.4 to 0.9 V
 XMP1  ib_tia pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2  ib_pwl pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3  ib_det pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4  ib_err pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- constant-gm cell
 * Beta multiplier with K = 4 and R = XRG (41.3 kOhm). In strong inversion the
@@ -137,6 +135,15 @@ XMGD  gn     en_b   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * outputs matched to XMG7
 XMG8  igm_vga gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG9  igm_out gp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The law's breakpoints and erramp's bias, the clamp's reference among them,
+* follow the VGA tails, so that ipwl takes the same fraction of the tail at a
+* given ictrl at every corner, and the clamp and the law's full scale move
+* with it; from ibias the loop needed 0.98 of the clamp at ss_hot, 40 nA.
+* 1.25 times the unit: the law's full scale, 0.76 of the tail, holds 40 nA
+* inside the law at ss_hot, where the VGA's gain is lowest
+XMP2  ib_pwl gp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* as XMP2, so the clamp keeps its ratio to the law's full scale
+XMP4  ib_err gp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * ---------------------------------------------------------------- start-up
 * While the cell is off, kick is high and XMS0 pulls gp down and gn up. Once
@@ -153,15 +160,17 @@ XMS3  kick   en_b   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMS0  gp     kick   gn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- vcm
-* 3/5 of vdd, left on while disabled so vcm is ready at enable. At 5/9 the
-* VGA tails sat at 0.14 V at ff, 1.71 V, 105 C, the edge of saturation in
-* weak inversion, and thd_400 read -30.4 dBc.
+* 7/10 of vdd, left on while disabled so vcm is ready at enable. At 3/5 the
+* VGA tails sat at 0.11 to 0.18 V at ss, 1.71 V, 105 C, where the constant-gm
+* current is highest, and thd_400 read -29.8 dBc; at 7/10 they sit at 0.24
+* to 0.34 V there and thd_400 reads -54.9 dBc. The TIA output at ss_cold
+* stays at -45 dBc at 400 nA.
 * ten 200 kOhm units for ratio matching, 0.9 uA
 XRV1  vdd    vcm1   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV2  vcm1   vcm2   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-XRV3  vcm2   vcm3   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-XRV4  vcm3   vcm    vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-XRV5  vcm    vcm5   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+XRV3  vcm2   vcm    vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+XRV4  vcm    vcm4   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+XRV5  vcm4   vcm5   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV6  vcm5   vcm6   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV7  vcm6   vcm7   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV8  vcm7   vcm8   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05

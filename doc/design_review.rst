@@ -469,7 +469,165 @@ scratch runs of 2026-12-23 on the cells of commit 49e49b5): each level
 regulated at 155.0 to 155.4 mV at tt and 155.9 to 156.3 mV at ss_cold, so no
 level was held high by the release (finding 21).
 
-8. Open cases
+8. Production margins
+=====================
+
+The channel of round 3 met every row at tt, ss_cold and ff_hot. It was then
+read as built by one reviewer, who simulated its cases one at a time, and the
+plan for production margins, the drawn core and drive mode was read by a
+second reviewer against the specification and the built channel, by hand
+calculation. Their findings, 24 to 32, are restated below in the project's
+terms with the run or row that covers each. Finding 31 belongs to the supply
+rejection stage and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - thd_400 read -29.8 dBc at ss, 1.71 V, 105 C, resistors and capacitors
+       low: the constant-gm current is highest there and vcm lowest, and the
+       VGA tails sat at 0.11 to 0.18 V.
+     - Serious
+     - The corner ss_hot joins the locked corners. vcm moves from 3/5 to 7/10
+       of vdd, which puts the tails at 0.24 to 0.34 V; thd_400 read -54.9 dBc
+       there in a scratch run of the 400 nA window.
+     - Every locked row at ss_hot (thd_400na, thd_40na).
+   * - 25
+     - The CL clamp engaged where the loop needs it at ss_hot, 40 nA (13.67 uA
+       of ictrl); margin 1.16 at ff_hot.
+     - Moderate
+     - pwl_exp's breakpoints and erramp's bias, the clamp's reference among
+       them, come from the constant-gm current, as the VGA tails do, so the
+       ictrl that the loop needs and the clamp scale together.
+     - make erramp-range at four corners, 10 to 50 kHz (doc/corner_runs.rst).
+   * - 26
+     - A proportional path sized for a double integrator would turn the hold's
+       droop into gain ripple in drive mode.
+     - Serious (drive mode)
+     - The integrator stays; any proportional path keeps its loop gain below
+       0.3.
+     - The drive-mode rows, a later stage; listed in signoff/pending.
+   * - 27
+     - An untrimmed 1 pF replica leaves up to 0.12 pF of C0 uncancelled.
+     - Serious (drive mode)
+     - A roll-off above the band with the replica.
+     - drive_parasitic and drive_pull, a later stage; listed in signoff/pending.
+   * - 28
+     - mode read only while en is low leaves power-up and supply dips undefined.
+     - Serious (drive mode)
+     - mode is loaded while reset is high.
+     - A mode bench, a later stage; listed in signoff/pending.
+   * - 29
+     - The phase row allowed more pull than the frequency row.
+     - Moderate (drive mode)
+     - Frequency rows at Q 1000 from the loop phase, one closed-loop check.
+     - drive_pull and drive_frequency, a later stage.
+   * - 30
+     - The fourth corner, 30 mismatch samples at ss_cold at two levels and the
+       later stages did not fit CI's time.
+     - Moderate
+     - One mismatch bench gives the amplitude at 400, 120 and 40 nA and THD at
+       400 and 40 nA in one sample, so each corner needs one set of 30; its
+       step is 0.25 us with KLU (the THD of a 0.1 us step within 0.01 dB at
+       ss_cold). The README gives CI's time bench by bench.
+     - The README's CI table, from the last clean run.
+   * - 31
+     - Supply ripple on vdd reaches the detector's single-ended input; with
+       30 mV at 1 kHz the amplitude fell from 154 to 130.7 mV at tt.
+     - Serious
+     - Open: the next stage (supply rejection and reset).
+     - Listed in signoff/pending (supply_rejection).
+   * - 32
+     - At ss_hot the loop ran out of gain at 40 nA: ictrl beyond the law's
+       full scale, where the law is linear and the loop slow, and
+       loop_limit_cycle read 5.9 %.
+     - Serious
+     - As finding 25, and the tails' headroom of finding 24 restores the
+       VGA's gain at ss_hot.
+     - Every locked row at ss_hot (loop_limit_cycle, model_agreement, band);
+       make erramp-range.
+
+The VGA change was sketched (vcm at 7/10 of vdd; a half, offset-free drive
+of the quad through an RC network from the TIA output; the quad at twice the
+width on twice the tail current; pwl_exp's bias from the constant-gm current)
+and reviewed before it was built by one reviewer who had only the
+specification, the plan and the sketch. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - With both branches of the input network hung from the TIA output, vcm
+       ripple (the TIA output follows vcm) reaches the quad differentially:
+       with 50 mV on vdd, 16 mV at the quad at 10 kHz against 14.7 mV of
+       signal.
+     - Serious
+     - The network was not built. A scratch prototype took its resistor to
+       vcm and tied the quad's second input to vcm, as the reviewer proposed.
+     - None needed for the built channel; the supply-rejection rows of the
+       next stage.
+   * - 34
+     - A vcm step on a supply dip gives a differential kick through the same
+       path.
+     - Moderate
+     - As finding 33.
+     - As finding 33.
+   * - 35
+     - The quad's Cgs floats between the two inputs, so the network's ratio is
+       0.42 rather than 1/2 and the TIA load rises to 1.9 to 2.9 pF.
+     - Moderate
+     - As finding 33. The scratch prototypes confirmed the lower ratio: the
+       VGA's largest gain fell by about 5 dB.
+     - None needed for the built channel.
+   * - 36
+     - At ss_hot, 40 nA the loop already needs 0.87 of the ipwl limit; the
+       network's loss at R and C low makes it 0.92 to 0.97.
+     - Serious
+     - The network was not built; with vcm at 7/10 of vdd the VGA keeps its
+       gain at ss_hot.
+     - make erramp-range at four corners, 10 to 50 kHz.
+   * - 37
+     - A single reference for the law alone moves the ictrl that the loop
+       needs at ss_hot to 16.4 uA, past the 13.7 to 14.9 uA clamp, and a
+       vga_law sweep to a fixed 10 uA spans only about 23 dB at ss_hot.
+     - Serious
+     - The clamp's reference (erramp's bias) moves to the constant-gm current
+       too, and vga_law sweeps ictrl to the law's full scale, five times
+       pwl_exp's bias current. A scratch run of vga_law on the built cells
+       read 0.50 to 0.74 dB of error and 34.0 to 36.6 dB of span over the four
+       corners.
+     - vga_law_error and vga_law_span at four corners; make erramp-range.
+   * - 38
+     - The network's resistors would add 21 uV rms of noise, 0.43 % of the
+       40 nA peak.
+     - Minor
+     - The network was not built.
+     - None needed.
+
+The reviewer found sound: the headroom of the TIA, the quad and the ipwl
+injection at vcm of 7/10 of vdd at ss_cold, the network's DC settling, the
+start-up kick and the power.
+
+Of the sketch, only vcm at 7/10 of vdd and the single reference were built.
+The half drive through the network lowered the VGA's nominal THD at ss_cold and
+400 nA from -37.9 to -40.9 and -42.6 dBc in two scratch prototypes, short of the
+12 dB that the sketch expected, and it needed a self-biased common-mode load to
+hold the VGA outputs' DC at twice the tail current; with the findings above it
+was set aside.
+
+9. Open cases
 =============
 
 The cases below are open and stand in signoff/pending with their figures.
