@@ -56,13 +56,18 @@ pending:
 
 # ---------------------------------------------------------------- long corner runs
 # Outside CI. Each target runs every case, writes its table under build/ and
-# fails if a run or a figure failed. CORES bounds the ngspice runs at once.
-CORES          ?= 4
-CORNERS_CONFIG := benches/corners/corners.toml
-CORNERS_SIM     = $(SIGNOFF) sim $(CORNERS_CONFIG)
-CROSSINGS      := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf,fs
-CROSSING_BENCH := tia_stability detector_stability pwl_law vga_law startup loop thd
-TIMED          := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
+# fails if a run or a figure failed. CORES bounds the ngspice runs at once;
+# the corner lists and SAMPLES may be narrowed for a trial.
+CORES            ?= 4
+SAMPLES          ?= 30
+MISMATCH_CORNERS ?= ff_hot,ss_hot
+RANGE_CORNERS    ?= tt,ss_cold,ff_hot,ss_hot
+CROSSINGS        ?= ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+CORNERS_CONFIG   := benches/corners/corners.toml
+CORNERS_SIM       = $(SIGNOFF) sim $(CORNERS_CONFIG)
+CROSSING_BENCH   := tia_stability detector_stability pwl_law vga_law startup loop thd
+RANGE_BENCH      := range_10k range_20k range_50k clamp ipwl_limit
+TIMED            := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
 .PHONY: corners-top mismatch-corners erramp-range crossings model datasheet
 
@@ -70,24 +75,30 @@ TIMED          := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 corners-top: layout venv
 	$(PYTHON) -m kosvane.corners top build/corners_top
 
-# 30 mismatch samples at 400 and 40 nA, at ss_cold and ff_hot
+# seeded mismatch samples of the metered mismatch bench at 400, 120 and 40 nA,
+# and the same bench without mismatch, at ff_hot and ss_hot
 mismatch-corners: corners-top
 	@status=0; \
-	$(TIMED) $(CORNERS_SIM) thd --corner ss_cold,ff_hot --samples 30 --out build/corners_mismatch -j $(CORES) || status=1; \
-	$(PYTHON) -m kosvane.corners mismatch build/corners_mismatch || status=1; exit $$status
+	$(TIMED) $(CORNERS_SIM) mismatch --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) \
+	  --out build/corners_mismatch -j $(CORES) || status=1; \
+	$(TIMED) $(CORNERS_SIM) mismatch --corner $(MISMATCH_CORNERS) --samples 0 \
+	  --out build/corners_mismatch_nominal -j $(CORES) || status=1; \
+	$(PYTHON) -m kosvane.corners mismatch build/corners_mismatch --nominal build/corners_mismatch_nominal \
+	  --corners $(MISMATCH_CORNERS) --samples $(SAMPLES) || status=1; exit $$status
 
-# V(CL), ictrl and ipwl settled at 400 and 40 nA, at ss_cold and ff_hot
+# V(CL), ictrl and ipwl settled at 10, 20 and 50 kHz, the clamp's engagement
+# and the ipwl limit, and the gain-range margin, at tt, ss_cold, ff_hot and ss_hot
 erramp-range: corners-top
 	@status=0; \
-	$(TIMED) $(CORNERS_SIM) thd --corner ss_cold,ff_hot --out build/corners_erramp -j $(CORES) || status=1; \
-	$(PYTHON) -m kosvane.corners erramp build/corners_erramp || status=1; exit $$status
+	$(TIMED) $(CORNERS_SIM) $(RANGE_BENCH) --corner $(RANGE_CORNERS) --out build/corners_erramp -j $(CORES) || status=1; \
+	$(PYTHON) -m kosvane.corners erramp build/corners_erramp --corners $(RANGE_CORNERS) || status=1; exit $$status
 
 # each block's shortest bench and the channel at the crossing corners
 crossings: corners-top
 	@status=0; \
 	$(TIMED) $(CORNERS_SIM) $(CROSSING_BENCH) --corner $(CROSSINGS) \
 	  --out build/corners_crossings -j $(CORES) || status=1; \
-	$(PYTHON) -m kosvane.corners crossings build/corners_crossings || status=1; exit $$status
+	$(PYTHON) -m kosvane.corners crossings build/corners_crossings --corners $(CROSSINGS) || status=1; exit $$status
 
 # model sweeps at tt, ss_cold and ff_hot and its mismatch budget at tt;
 # reads the mismatch bench's sigma from the last `make test`

@@ -9,23 +9,27 @@ Kosvane channel: long corner runs
 1. Scope
 ========
 
-Three make targets run the cases that are too long for CI: mismatch at 40 and
-400 nA at ss_cold and ff_hot, the output range of the error amplifier, and the
-crossings of process, supply, temperature and passives beyond the three named
-corners. They read benches/corners/corners.toml, a configuration outside
-signoff/, so that `make test` does not run it. It includes the locked limits,
-adds the crossing corners and simulates pwl_exp extracted from its drawing, as
-signoff/kosvane.toml does.
+Three make targets run the cases that are too long for CI: mismatch at
+ff_hot and ss_hot, the gain range of the loop against the error amplifier's
+clamp and the VGA's ipwl limit at four corners, and the crossings of process,
+supply, temperature and passives beyond the named corners. They read
+benches/corners/corners.toml, a configuration outside signoff/, so that
+`make test` does not run it. It includes the locked limits, with their corners
+tt, ss_cold, ff_hot and ss_hot, adds the crossing corners and simulates
+pwl_exp extracted from its drawing, as signoff/kosvane.toml does.
 
-Every result below is on the first-cut circuits: none of the recovery circuits
-(supply-good reset, fast release of the hold capacitor, ipwl limit) was in the
-cells that these runs simulated. They have since been merged (commit 49e49b5).
+Sections 3 to 9 record the earlier forms of the mismatch and error amplifier
+targets, which ran benches/corners/thd_levels.sp at ss_cold and ff_hot, and
+the crossings; sections 10 to 12 describe the present forms and their trial
+runs. Every result of sections 3 to 8 is on the first-cut circuits: none of
+the recovery circuits (supply-good reset, fast release of the hold capacitor,
+ipwl limit) was in the cells that these runs simulated. They have since been merged (commit 49e49b5).
 One run of the erramp-range case on that commit (2026-12-23 02:20 UTC, outside
 the make target) showed that the configuration, the metered top cell and the
 thd bench still run on it (V(CL) 0.657 to 0.981 V, thd_400 -40.2 dBc at
-ss_cold); the three targets are to be run again on it in full. Two schematics
-were run; the table below names them, and every figure in this record names
-its schematic by letter.
+ss_cold); the three targets are to be run again on it in full. Four sets of
+cells were run; the table below names them, and every figure in this record
+names its set by letter.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +49,10 @@ its schematic by letter.
      - Commit a562a89 (comment changes only in cells/bias.spice): every
        round 2 repair, pwl_exp extracted, the other blocks schematic
      - 2026-12-23, from 02:46 UTC (section 9)
+   * - D
+     - Commit 2941e45, the first with the locked corner ss_hot: pwl_exp
+       extracted, the other blocks schematic
+     - 2026-12-23, from 12:27 UTC (sections 10 to 12)
 
 The benches of A are those of commit 570961a (mismatch: f657686); the
 uncommitted change to cells/pwl_exp.spice in the tree during A touched its
@@ -54,11 +62,48 @@ comments only.
 ==========
 
 Each target runs all its cases, prints its tables, writes them under build/
-and exits 1 if a run failed or a figure missed its limit. CORES (default 4)
-bounds the ngspice runs at once; run one target at a time, since they share
-build/corners_top. The table below gives each target's command, runs and
-time. CPU time is user plus system time of every process; wall times are on a
-shared 8-core machine.
+and exits 1 if a run failed or a figure missed its limit, which make reports
+as an error (make itself then exits 2). CORES (default 4) bounds the ngspice
+runs at once; run one target at a time, since they share build/corners_top.
+SAMPLES, MISMATCH_CORNERS, RANGE_CORNERS and CROSSINGS narrow a target for a
+trial, as in `make erramp-range RANGE_CORNERS=ss_hot CORES=2`, and its table
+then expects only those runs. The table below gives each target's runs and
+its CPU time on the full run, estimated from the trial runs of sections 10
+to 12 on a shared 8-core machine. CPU time is user plus system time of
+every process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 14 18
+
+   * - Command
+     - Runs
+     - CPU, estimated
+     - Table
+   * - `make mismatch-corners`
+     - mismatch, 30 samples and one run without mismatch, at ff_hot and
+       ss_hot (62)
+     - 6800 s
+     - build/corners_mismatch/mismatch.rst
+   * - `make erramp-range`
+     - range_10k, range_20k, range_50k, clamp and ipwl_limit at tt, ss_cold,
+       ff_hot and ss_hot (20)
+     - 2000 s
+     - build/corners_erramp/erramp.rst
+   * - `make crossings`
+     - seven benches at six crossings (42)
+     - 4000 s
+     - build/corners_crossings/crossings.rst
+
+A mismatch run took 92 s (without mismatch) to 110 s (a sample) at ss_hot.
+The runs of erramp-range at ss_hot took 63 s (range_10k), 127 s
+(range_20k), 289 s (range_50k), 21 s (clamp) and 3 s (ipwl_limit). The
+seven crossing benches took 670 s at sf (section 12), of which thd took 341 s
+and loop 286 s; thd, at 0.1 us for 8 ms, is the longest run of the three
+targets. At CORES=4 the wall time of a target is about a quarter of its CPU
+time, or its longest run if that is more.
+
+The earlier forms of the targets took the times below.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +152,9 @@ shared 8-core machine.
      - 1098 s
      - 3
 
-The targets share one channel bench, benches/corners/thd_levels.sp, named thd
-in the configuration so that the locked rows thd_400na and thd_40na judge it.
+`make crossings` runs the channel bench benches/corners/thd_levels.sp, which
+the earlier forms of the other two targets also ran. It is named thd in the
+configuration, so that the locked rows thd_400na and thd_40na judge it.
 It reaches 400 nA from enable and 40 nA by a downward step, holds each 4 ms
 and takes every figure from the last 20 cycles of each level; the loop has
 settled about 1.5 ms after each event at typical. It runs the project's fixture
@@ -901,7 +947,9 @@ load on the TIA (the TIA's own THD at tt went from -49.2 to -45.8 dBc).
 7. Failures
 ===========
 
-The failures met in these runs follow; each has a design note, named below.
+The failures met in these runs follow. Those of sets A and B have a design
+note, named below; the last two come from the trial runs of sections 10 and
+11, on set D.
 
 .. list-table::
    :header-rows: 1
@@ -922,6 +970,17 @@ The failures met in these runs follow; each has a design note, named below.
        (`make mismatch-corners`)
      - B
      - Open. Same note.
+   * - Gain-range margin at ss_hot: ictrl 0.909 of the clamp's engagement
+       and ipwl 0.802 of the limit, both above 0.8 (`make erramp-range`,
+       trial at ss_hot, section 11)
+     - D
+     - Open.
+   * - No settled window at ss_hot in the mismatch bench, with or without
+       mismatch; thd_400 -28.9 dBc without mismatch, and -29.8 dBc in a
+       settled 400 nA window (`make mismatch-corners`, trial at ss_hot,
+       section 10)
+     - D
+     - Open.
 
 8. Limits of the tools
 ======================
@@ -936,8 +995,14 @@ The failures met in these runs follow; each has a design note, named below.
   garbled one.
 - `--corner` replaces each row's corners, so rows held at tt only (function_tt,
   power) are judged at the crossings too; the crossing table leaves them out.
-- `-j` bounds one invocation only; the four-run bound holds because each
-  target runs one invocation at a time.
+- `-j` bounds one invocation only; the bound holds because each target runs
+  one invocation at a time.
+- `--samples 0` leaves the sampled rows out and runs a bench once at each
+  corner given; `make mismatch-corners` takes its run without mismatch so, in
+  a folder of its own, since a bench that sampled rows name gets no such run
+  beside its samples.
+- A bench with no row, such as range_10k or clamp, runs once at each corner
+  that `--corner` names.
 
 9. Round 2 circuits
 ===================
@@ -1027,3 +1092,259 @@ THD at 40 nA (dBc)       -58.91       -49.80  5.64   -59.46  -39.55
 VGA gain at 400 nA (dB)  -9.50        -9.41   0.27   -9.84   -8.89
 ictrl at 400 nA (uA)     4.69         4.68    0.22   4.34    5.17
 =======================  ===========  ======  =====  ======  ======
+
+10. Mismatch at ff_hot and ss_hot
+=================================
+
+`make mismatch-corners` runs the 30 seeded samples (seeds 1 to 30) of the
+mismatch bench that CI runs at tt and ss_cold, here at ff_hot and ss_hot, and
+the same bench once without mismatch at each. Its bench,
+benches/corners/mismatch_levels.sp, is benches/mismatch.sp with the metered
+fixture and top cell: the same levels (400 nA from enable for 2.5 ms, then
+120 nA for 2 ms and 40 nA for 2.5 ms by downward steps), the same step of
+0.25 us and `.options klu`. It is named mismatch in the configuration, so that
+signoff also judges the locked mismatch rows at these corners. The meters add
+no device, so a seed draws the same sample: samples 1 and 2 at ss_hot gave the
+five figures of CI's bench (`signoff sim signoff/kosvane.toml mismatch`) to
+six digits.
+
+Each sample records the figures below. Every window is that of CI's bench:
+the last 10 cycles at 120 nA and the last 20 cycles at 400 and 40 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning and limit
+   * - amp_400_mv, out_mv, amp_40_mv
+     - Output amplitude at 400, 120 and 40 nA; 135 to 165 mV
+   * - thd_400_dbc, thd_40_dbc
+     - THD of outp minus outn; at most -36 dBc
+   * - vga_thd_L_dbc, gain_L_db, sign_L
+     - THD of vga_outp minus vga_outn, and the VGA gain and its sign as in
+       section 2, at 400 and 40 nA
+   * - ictrl_L_ua, ipwl_L_ua, cl_L_v, hold_L_mv
+     - Means of ictrl, ipwl, V(CL) and the held voltage at 400 and 40 nA
+   * - settle_400_pct, settle_120_pct, settle_40_pct
+     - Change of the amplitude from the first half of the last 20 cycles of
+       the level to the second; at most 1 %
+
+A sample fails on a missed limit, on an unsettled window, or on the wrong
+branch (a negative gain at either level, or ictrl under 0.1 uA at 400 nA).
+The table lists every sample, failures included, with the loop's state in a
+second table, then the statistics beside the run without mismatch, and the
+count of each kind of failure.
+
+The target was run once in a reduced form, `make mismatch-corners
+MISMATCH_CORNERS=ss_hot SAMPLES=2 CORES=2`, on the cells of commit 2941e45
+(2026-12-23 12:27 UTC): three runs in 210 s wall and 319 s CPU. It exited
+with both samples failed; the figures follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at ss_hot
+     - No mismatch
+     - Sample 1
+     - Sample 2
+   * - Out at 400, 120, 40 nA (mV)
+     - 140.5, 148.8, 140.5
+     - 122.8, 136.3, 133.4
+     - 142.2, 149.6, 144.3
+   * - THD at 400, 40 nA (dBc)
+     - -28.9, -53.3
+     - -30.7, -49.5
+     - -34.9, -58.3
+   * - Settle at 400, 120, 40 nA (%)
+     - 25.6, 38.3, 11.1
+     - 37.8, 43.6, 8.8
+     - 18.9, 32.3, 8.0
+   * - VGA THD at 400 nA (dBc)
+     - -29.0
+     - -31.2
+     - -34.5
+   * - ictrl at 400, 40 nA (uA)
+     - 5.94, 13.28
+     - 5.53, 12.98
+     - 5.56, 12.59
+   * - ipwl at 400, 40 nA (uA)
+     - 1.84, 13.43
+     - 1.52, 12.49
+     - 1.66, 12.84
+
+No window of the three runs had settled, so their amplitude and THD are those
+of a recovering loop. Without mismatch the output reaches 151 mV only 2.0 ms
+after enable and is still rising at the 400 nA window; after each downward
+step it falls to about 60 mV within 0.5 ms, while hold droops at about
+13 mV/ms (74.6 to 57.4 mV in 1.3 ms), and it is still rising when the level
+ends: 135.6 to 152.7 mV across the 120 nA window, 142.8 to 150.1 mV across
+the last 0.45 ms at 40 nA. The schedule is that of CI's bench, which runs at
+tt and ss_cold only.
+
+The THD at 400 nA is not an effect of the unsettled window alone. The 400 nA
+window of range_20k at ss_hot (section 11), settled to 0.002 %, read with the
+same THD measure gives -29.8 dBc (a reading of that run's waveform outside the
+target); its 40 nA window gives -59.2 dBc.
+
+11. Gain-range margin
+=====================
+
+`make erramp-range` runs three channel benches and two block runs at tt,
+ss_cold, ff_hot and ss_hot. The channel benches, benches/corners/range_10k.sp,
+range_20k.sp and range_50k.sp, run the metered fixture and top cell with the
+resonator retuned to 10, 20 and 50 kHz as benches/band.sp retunes it (Q 10,
+C0 1 pF, the drive through 1 kOhm): 400 nA from enable for 4 ms (3.5 ms at
+50 kHz), then 40 nA by a downward step, held 6 ms, at about 200 points a
+cycle with `.options klu`. In the last 20 cycles of each level each records
+the amplitude, V(CL), ictrl and ipwl, and two settledness figures: the change
+of the amplitude and of ictrl from the first half of the window to the
+second, each at most 1 %. The window's zero crossings must match the bench's
+frequency, so that a run left at 20 kHz is refused.
+
+The block runs measure the two ends of the control range at each corner. The
+bench clamp (benches/corners/clamp.sp) runs the bias block, erramp, and
+pwl_exp as the load of ictrl; vset and hold come through 10 kOhm, hold 20 mV
+below vset, so that the integrator drives CL upward at 0.15 to 0.35 V/ms from
+the end of reset until the clamp stops it. The bench ipwl_limit
+(benches/corners/ipwl_limit.sp) runs the bias block, pwl_exp, the VGA and
+outamp as benches/vga_law.sp does, with ictrl from a current source with
+10 MOhm across it, swept in DC from 0 to 30 uA. The two figures are defined
+as follows.
+
+- The clamp's engagement ictrl is the ictrl at which the clamp's sink device
+  XMqk carries 1 nA from CL while the integrator drives CL upward in the
+  clamp block run.
+- The ipwl limit is 0.99 of the ipwl that the VGA gives pwl_exp with ictrl at
+  30 uA, three times full scale, in the ipwl_limit block run.
+
+The clamp's reading does not depend on the ramp: at tt, hold 10 and 20 mV
+below vset (CL rising at 0.12 and 0.20 V/ms) gave 15.234 and 15.235 uA. The
+run fails if the sink never reaches 1 nA, or if CL still moves by more than
+5 mV in the last 0.5 ms. The limit's run fails if ipwl moves by more than 1 %
+over the last third of the sweep, where it would not yet have stopped rising.
+
+The gain-range margin holds at a corner when the largest ictrl of the six
+points (40 and 400 nA at each frequency) is at most 0.8 of the clamp's
+engagement ictrl, and the largest ipwl is at most 0.8 of the ipwl limit. A
+point that did not regulate (135 to 165 mV) or did not settle leaves its
+corner unjudged, and counts as a failure.
+
+The target was run once in a reduced form, `make erramp-range
+RANGE_CORNERS=ss_hot CORES=2`, on the cells of commit 2941e45 (2026-12-23
+12:43 UTC): five runs in 359 s wall and 512 s CPU. The block runs were also
+run alone at the other three corners (`signoff sim
+benches/corners/corners.toml clamp ipwl_limit --corner tt,ss_cold,ff_hot`,
+12:49 UTC, 58 s wall). Their figures follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - Clamp ictrl
+     - Clamp V(CL)
+     - ipwl limit
+     - ictrl at the limit
+     - ipwl at 10 uA ictrl
+   * - tt
+     - 15.24 uA
+     - 1.183 V
+     - 11.08 uA
+     - 12.24 uA
+     - 7.30 uA
+   * - ss_cold
+     - 15.50 uA
+     - 1.306 V
+     - 7.76 uA
+     - 10.62 uA
+     - 6.94 uA
+   * - ff_hot
+     - 14.78 uA
+     - 1.052 V
+     - 15.99 uA
+     - 14.56 uA
+     - 7.75 uA
+   * - ss_hot
+     - 15.15 uA
+     - 1.088 V
+     - 17.90 uA
+     - 15.88 uA
+     - 7.28 uA
+
+At ss_hot every point regulated and settled; the loop's state follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Frequency
+     - Input
+     - Out
+     - V(CL)
+     - ictrl
+     - ipwl
+     - Settle, ictrl settle
+   * - 10 kHz
+     - 400 nA
+     - 159.0 mV
+     - 0.754 V
+     - 6.27 uA
+     - 2.09 uA
+     - 0.066, 0.050 %
+   * - 10 kHz
+     - 40 nA
+     - 153.7 mV
+     - 1.039 V
+     - 13.78 uA
+     - 14.35 uA
+     - 0.027, 0.005 %
+   * - 20 kHz
+     - 400 nA
+     - 158.4 mV
+     - 0.753 V
+     - 6.25 uA
+     - 2.10 uA
+     - 0.002, 0.011 %
+   * - 20 kHz
+     - 40 nA
+     - 152.9 mV
+     - 1.037 V
+     - 13.72 uA
+     - 14.25 uA
+     - 0.003, 0.001 %
+   * - 50 kHz
+     - 400 nA
+     - 161.7 mV
+     - 0.752 V
+     - 6.23 uA
+     - 2.04 uA
+     - 0.002, 0.006 %
+   * - 50 kHz
+     - 40 nA
+     - 156.1 mV
+     - 1.034 V
+     - 13.63 uA
+     - 14.09 uA
+     - 0.000, 0.001 %
+
+The margin missed at ss_hot on both counts. The loop needs 13.78 uA of ictrl
+at 40 nA and 10 kHz, 0.909 of the clamp's 15.15 uA, and 14.35 uA of ipwl,
+0.802 of the 17.90 uA limit. It works beyond pwl_exp's full scale of 10 uA,
+where ipwl rises in its last segment alone: 5.9 dB over the 3.8 uA above full
+scale, about half of the law's 3 dB/uA below it. The loop is correspondingly
+slow there: in the first form of these benches, with 40 nA held 4 to 5 ms,
+the 20 kHz point had not settled (1.13 %), and the output regulated again
+only 3 to 3.5 ms after the step.
+
+12. Crossings on commit 2941e45
+===============================
+
+`make crossings` needed no change. Run once in a reduced form,
+`make crossings CROSSINGS=sf CORES=2` (2026-12-23 12:50 UTC), it ran the seven
+benches at sf in 355 s wall and 670 s CPU, and every figure met its row:
+tia_phase_margin 79.5 deg, detector_phase_margin 88.1 deg, pwl_law 0.69 dB,
+vga_law_error 0.23 dB and span 31.9 dB, startup 97.3 %, function 153.9 mV,
+regulation 0.0085 dB, thd_400 -50.4 dBc at 154.1 mV and thd_40 -54.5 dBc at
+153.8 mV.

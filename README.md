@@ -148,8 +148,8 @@ recorded in doc/corner_runs.rst.
 |---|---|
 | `make layout` | Writes build/gds/pwl_exp.gds from layout/pwl_exp.py and the picture doc/pwl_exp_layout.png (drawn by KLayout from that GDS) |
 | `make gmid` | Writes the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt 27 C, ss -40 C and ff 105 C under build/gmid/, from which the blocks are sized |
-| `make mismatch-corners` | 30 seeded mismatch samples at 40 and 400 nA at ss_cold and ff_hot: amplitude, sign of the VGA gain, THD |
-| `make erramp-range` | V(CL), ictrl and ipwl at 40 and 400 nA at ss_cold and ff_hot |
+| `make mismatch-corners` | The 30 seeded samples of the mismatch bench at ff_hot and ss_hot, metered: amplitude at 400, 120 and 40 nA, THD, VGA THD, gain and its sign, ictrl, ipwl, V(CL) and settledness |
+| `make erramp-range` | V(CL), ictrl and ipwl settled at 40 nA (10, 20 and 50 kHz) and 400 nA, the CL clamp's engagement and the ipwl limit from block runs, and the gain-range margin, at tt, ss_cold, ff_hot and ss_hot |
 | `make crossings` | Each block's shortest bench and the channel's loop and thd at six crossings of process, supply, temperature and passives |
 
 ## 4. Tools
