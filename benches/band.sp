@@ -5,53 +5,56 @@ band: regulated output at 10 and 50 kHz
 * One transient for each drive frequency, with the resonator retuned to it,
 * at about 300 points a cycle. 400 nA is reached from enable, 120 and 40 nA
 * by downward steps at `first` and `second`, whole cycles of the run's
-* frequency. Each level is 0.2 to 0.35 ms longer than the shortest, over tt,
-* ss_cold and ff_hot, whose last 10 cycles lie within 0.2 % of the settled
-* amplitude and within 0.5 % of the 10 cycles before; at 10 kHz those 20
-* cycles alone take 2 ms. The 20 kHz run ends with its 120 nA level; its
+* frequency. Each level is long enough at ss_hot, where the loop recovers
+* slowest (about 2 ms after a 10 dB step), for its last 10 cycles to lie
+* within 1 % of the 10 cycles before; at 10 kHz those 20 cycles alone
+* take 2 ms. The 20 kHz run ends with its 120 nA level; its
 * 400 nA level only leads to the step.
 
 * levels in nA
-.param first=2.5m second=5.1m
+.param first=3m second=6m
 vlevel level 0 pwl(0 400  {first} 400  {first + 1e-9} 120  {second} 120  {second + 1e-9} 40)
 
 .include fixture.spice
 
+* KLU solves this channel about a third faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 
-* 20 kHz: 400 nA to 2.5 ms, 120 nA to 5.1 ms
+* 20 kHz: 400 nA to 3 ms, 120 nA to 6 ms
 alterparam fdrive=20k
-alterparam first=2.5m
-alterparam second=5.1m
+alterparam first=3m
+alterparam second=6m
 reset
 * save after reset, which drops the saved vectors
 save v(outp) v(outn) v(level)
-tran 0.167u 5.1m 0 0.167u
+tran 0.167u 6m 0 0.167u
 let vout = v(outp) - v(outn)
 let level = v(level)
 wrdata band_20k.txt vout level
 destroy all
 
-* 10 kHz: 400 nA to 3.4 ms, 120 nA to 7.2 ms, 40 nA to 11.1 ms
+* 10 kHz: 400 nA to 4 ms, 120 nA to 8 ms, 40 nA to 12 ms
 alterparam fdrive=10k
-alterparam first=3.4m
-alterparam second=7.2m
+alterparam first=4m
+alterparam second=8m
 reset
 save v(outp) v(outn) v(level)
-tran 0.333u 11.1m 0 0.333u
+tran 0.333u 12m 0 0.333u
 let vout = v(outp) - v(outn)
 let level = v(level)
 wrdata band_10k.txt vout level
 destroy all
 
-* 50 kHz: 400 nA to 2.2 ms, 120 nA to 4.2 ms, 40 nA to 6.3 ms
+* 50 kHz: 400 nA to 3 ms, 120 nA to 5.6 ms, 40 nA to 8.2 ms
 alterparam fdrive=50k
-alterparam first=2.2m
-alterparam second=4.2m
+alterparam first=3m
+alterparam second=5.6m
 reset
 save v(outp) v(outn) v(level)
-tran 0.0667u 6.3m 0 0.0667u
+tran 0.0667u 8.2m 0 0.0667u
 let vout = v(outp) - v(outn)
 let level = v(level)
 wrdata band_50k.txt vout level

@@ -8,6 +8,9 @@ vlevel level 0 pwl(0 120  3m 120)
 
 .include fixture.spice
 
+* KLU solves this channel about a third faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(level)

@@ -12,6 +12,9 @@ vlevel level 0 pwl(0 400  3m 400  3.000001m 220  5m 220  5.000001m 120
 
 .include fixture.spice
 
+* KLU solves this channel about a third faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(level) i(vdd) v(vdd)

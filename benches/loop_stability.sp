@@ -12,6 +12,9 @@ vlevel level 0 pwl(0 400  3m 400  3.000001m 318  5m 318  5.000001m 400
 
 .include fixture.spice
 
+* KLU solves this channel about a third faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(level)

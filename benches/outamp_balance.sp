@@ -15,12 +15,9 @@ igm   vdd  ib   2u
 idet  vdd  ibd  2u
 vref  ref  0    1.0
 rcm   ref  vcm  10k
-* The gates hold their DC as charge on Cc in the channel; in an operating
-* point only leakage would set it against the pseudo-resistors. reset is
-* therefore held high, so the switches hold the gates at vcm. The drive then
-* reaches the gates attenuated alike on both sides, which leaves the ratio of
-* the outputs, the figure, as in the channel.
-vrst  reset 0   {vdd}
+* reset is low, as in the channel once it has fallen; the gate bias
+* resistors hold the gates at vcm in the operating point.
+vrst  reset 0   0
 vdrst detector_reset 0 0
 vset  vset 0  75m
 

@@ -9,6 +9,9 @@ vlevel   level 0     120
 
 .include channel.spice
 
+* KLU solves this channel about a third faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(level) v(vdd)

@@ -17,8 +17,8 @@ XIE2N on     en_b   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * rising fast, and for about 45 us after all three, so the coupling
 * capacitors of outamp and the detector charge to the DC levels that the
 * running blocks set before their high-impedance nodes are released. A kick
-* of those nodes at enable would otherwise decay only through the
-* pseudo-resistors, over seconds.
+* of those nodes at enable would otherwise have to decay through their bias
+* resistors.
 * about 80 nA from the ibias mirror, off while disabled
 XMD1  delay  pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4 pF, 45 us to the trip point

@@ -6,7 +6,10 @@
 * about 1.2e4 per second, DC gain about 1200. hold above vset lowers V(CL).
 * V(CL) drives XMr with R1 = 30 kOhm in its source, so ictrl = (V(CL) - Vgs)/R1
 * spans 0 to 10 uA for V(CL) of about 0.3 to 1.1 V; XMc, its gate at the fixed
-* bias vcas, passes that current to the ictrl pin. R1 is half the planned
+* bias vcas, passes that current to the ictrl pin. ib is 1.25 times the
+* constant-gm current, as pwl_exp's is, so the clamp and the law's full scale
+* move together over the corners; the figures below were taken with ib from
+* the 2 uA ibias mirror. R1 is half the planned
 * 60 kOhm. It was first halved for a standard-Vt diode at the pin, which left
 * only 0.42 V at ss_cold; the diode in pwl_exp is lvt, and 30 kOhm is kept so
 * that V(CL) at 10 uA (0.87 to 1.08 V over the corners) stays inside the range

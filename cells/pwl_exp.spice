@@ -31,7 +31,10 @@
 * below, on the 5 nm grid. Each PMOS is drawn as two fingers of W 1 placed
 * point-symmetric; its ratios hold, and the extracted law lies 0.02 to
 * 0.035 dB further from its line than this netlist's.
-* Full scale is ictrl = 10 uA: 2.5 uA in each PMOS and in segment 1's diode.
+* Full scale is ictrl = 5 ib: 2.5 uA in each PMOS and in segment 1's diode
+* at ib = 2 uA. ib is 1.25 times the constant-gm current, as the VGA tails
+* follow it (2.55 uA at tt, full scale 12.7 uA), so the currents and
+* breakpoints above, given at ib = 2 uA, scale with it.
 
 .subckt pwl_exp vdd vss ictrl ib ipwl
 

@@ -335,7 +335,16 @@ def bench_mismatch(folder, frequency):
     runs = segments(data["t"], data["level"])
     begin, end = _window(_level(runs, 120)[1], frequency)
     figures = {"out_mv": amplitude(data["t"], data["vout"], frequency, begin, end) * 1e3}
-    return figures | _thd_figures(folder, "mismatch.txt", (400, 40), frequency)
+    figures |= _thd_figures(folder, "mismatch.txt", (400, 40), frequency)
+    # change of the amplitude between the halves of each THD window
+    for wanted in (400, 40):
+        stop = _level(runs, wanted)[1]
+        start = stop - THD_CYCLES / frequency
+        middle = (start + stop) / 2
+        first = amplitude(data["t"], data["vout"], frequency, start, middle)
+        second = amplitude(data["t"], data["vout"], frequency, middle, stop)
+        figures[f"settle_{wanted}_pct"] = abs(second / first - 1) * 100
+    return figures
 
 
 def bench_loop_stability(folder, frequency):

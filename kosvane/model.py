@@ -97,7 +97,11 @@ def fit_pwl(control, output):
     output = np.asarray(output, dtype=float)
     if len(control) < 20 or np.any(output <= 0) or np.any(np.diff(control) <= 0):
         raise ModelError("pwl_exp: too few points, a non-positive current or an unordered sweep")
-    start = np.concatenate([[DESIGN_FLOOR], DESIGN_BREAKPOINTS[1:], DESIGN_SLOPES])
+    # The breakpoints follow pwl_exp's bias current, which follows the
+    # constant-gm current; the floor gives its scale at this corner.
+    reference = output[0] / DESIGN_FLOOR
+    start = np.concatenate([[DESIGN_FLOOR * reference], np.asarray(DESIGN_BREAKPOINTS[1:]) * reference,
+                            DESIGN_SLOPES])
 
     def law(values):
         breakpoints = (0.0,) + tuple(values[1:7])
@@ -284,7 +288,7 @@ class Channel:
     detector: Detector
     erramp: Erramp
     vset: float = 0.075
-    control_max: float = 14e-6
+    control_max: float = 30e-6
     resonator: Resonator = Resonator()
 
     def chain(self, level, frequency, control):

@@ -77,7 +77,7 @@ def record(channel, path):
         spectra[f"{level * 1e9:g}"] = [20 * math.log10(max(value, 1e-15)) for value in lines]
     thd = {f"{level * 1e9:g}": model.thd_dbc(channel.spectrum(level, 20e3)) for level in LEVELS}
     settle = {f"{level * 1e9:g}": channel.time_constant(level, 20e3) * 1e6 for level in LEVELS}
-    control = np.linspace(0, 14e-6, 57)
+    control = np.linspace(0, 30e-6, 121)
     gain = [20 * math.log10(channel.chain(120e-9, 20e3, value)[0] / channel.chain(120e-9, 20e3, 0.0)[0])
             for value in control]
     law_error, law_span = model.line_fit_db(control[control <= 10e-6], np.array(gain)[control <= 10e-6])

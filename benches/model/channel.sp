@@ -8,14 +8,15 @@ model_channel: regulated output at 400, 120 and 40 nA for the model comparison
 .include cells.spice
 
 * levels in nA
-vlevel level 0 pwl(0 400  3m 400  3.000001m 120  5.5m 120  5.500001m 40  8m 40)
+vlevel level 0 pwl(0 400  3.5m 400  3.500001m 120  6.5m 120  6.500001m 40  9.5m 40)
 
 .include benches/fixture.spice
+.options klu
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(level)
-tran 0.17u 8m 0 0.17u
+tran 0.17u 9.5m 0 0.17u
 let vout = v(outp) - v(outn)
 let level = v(level)
 wrdata channel.txt vout level

@@ -3,8 +3,9 @@ model_detector: held level of the detector against input amplitude and frequency
 * detector.sp: detector transients at 10, 20 and 50 kHz
 * ---------------------------------------------------------------------------
 * The input comes through outamp's 66.7 kOhm load with the output's 2 pF, and
-* its amplitude is read at the pin. Each run lasts ten input-network time
-* constants (Rd Cd, 120 us) past reset; the measurement takes the last ten
+* its amplitude is read at the pin. Each run lasts thirty input-network time
+* constants (Rd Cd, 120 us) past reset, so that the held mean has settled at
+* ss_hot; the measurement takes the last ten
 * cycles. An .ac of the input network gives its divider and corner.
 .include header.spice
 .include cells.spice
@@ -42,7 +43,7 @@ while k < runs
   reset
   save v(in) v(hold)
   let step = 1/(300*f)
-  let stop = 1.2e-3 + 20/f
+  let stop = 3.6e-3 + 20/f
   tran $&step $&stop 0 $&step
   let hold = v(hold)
   let input = v(in)

@@ -2,10 +2,8 @@ model_outamp: outamp gain, output share and transfer in operation
 * ---------------------------------------------------------------------------
 * outamp.sp: VGA and outamp transients at three gain settings
 * ---------------------------------------------------------------------------
-* outamp's gates hold their DC on Cc after reset, so an operating point puts
-* them wherever leakage goes (0.5 V below vcm); its gain is read from a
-* transient that starts with reset, as in the channel; the VGA output takes
-* about 1.5 ms to settle after enable. The three settings
+* outamp's gain is read from a transient that starts with reset, as in the
+* channel; the VGA output takes about 1.5 ms to settle after enable. The three settings
 * stand for 400, 120 and 40 nA: ipwl and the TIA amplitude of each level.
 .include header.spice
 .include cells.spice

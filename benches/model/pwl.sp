@@ -4,7 +4,7 @@ model_pwl: ipwl against ictrl, for the breakpoints and slopes
 * ---------------------------------------------------------------------------
 * As the pwl_law bench: ipwl sunk from a 0 V meter at vdd - 0.8 V, the VGA
 * pin, and ictrl from a current source with 10 MOhm across it. The sweep
-* runs to 14 uA, where the erramp's clamp stops ictrl.
+* runs to 30 uA, past the erramp's clamp at every corner.
 .include header.spice
 .include cells.spice
 .include benches/model/references.spice
@@ -25,7 +25,7 @@ xpwl  vdd   0    ictrl ib_pwl ipwl pwl_exp
 
 .control
 set num_threads=1
-dc ictl 0 14u 0.1u
+dc ictl 0 30u 0.1u
 * the pin's current: the source's and the 10 MOhm's
 let control = i(vctl) + v(ictrl)/10meg
 let output = i(vmeas)
