@@ -6,7 +6,9 @@ pwl_law: ipwl against ictrl, straight-line fit in dB
 * ictrl comes from a current source with 10 MOhm across it (erramp estimate);
 * the bias block supplies the breakpoint reference as in the channel.
 * Prints fit_err_db (largest deviation from the least-squares line in dB) and
-* span_db (the line's rise from 0 to 10 uA).
+* span_db (the line's rise). ictrl runs from 0 to the law's full scale, five
+* times the bias current (10 uA at 2 uA), which follows the constant-gm
+* current.
 
 .include ../cells/bias.spice
 .include ../cells/pwl_exp.spice
@@ -15,7 +17,8 @@ vdd   vdd  0    {vdd}
 ibias vdd  ibias 2u
 rbias vdd  ibias 10meg
 ven   en   0    {vdd}
-Xbias vdd  0    ibias en vcm reset ib_tia ib ib_det ib_err igm_vga igm_out bias
+Xbias vdd  0    ibias en vcm reset ib_tia ibx ib_det ib_err igm_vga igm_out bias
+vib   ibx  ib   0
 XD1 ib_tia  ib_tia  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2 ib_det  ib_det  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD3 ib_err  ib_err  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +33,12 @@ X1    vdd  0    ictrl ib ipwl pwl_exp
 
 .control
 set num_threads=1
-dc ictl 0 10u 0.25u
+op
+let full = 5*i(vib)
+let step = full/40
+set fullstr = "$&full"
+set stepstr = "$&step"
+dc ictl 0 $fullstr $stepstr
 let x = i(vctl)
 let ip = i(vmeas)
 let y = 20*log10(ip)

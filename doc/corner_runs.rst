@@ -1100,7 +1100,7 @@ ictrl at 400 nA (uA)     4.69         4.68    0.22   4.34    5.17
 mismatch bench that CI runs at tt and ss_cold, here at ff_hot and ss_hot, and
 the same bench once without mismatch at each. Its bench,
 benches/corners/mismatch_levels.sp, is benches/mismatch.sp with the metered
-fixture and top cell: the same levels (400 nA from enable for 2.5 ms, then
+fixture and top cell: the same levels (400 nA from enable for 4 ms, then
 120 nA for 2 ms and 40 nA for 2.5 ms by downward steps), the same step of
 0.25 us and `.options klu`. It is named mismatch in the configuration, so that
 signoff also judges the locked mismatch rows at these corners. The meters add
@@ -1348,3 +1348,48 @@ tia_phase_margin 79.5 deg, detector_phase_margin 88.1 deg, pwl_law 0.69 dB,
 vga_law_error 0.23 dB and span 31.9 dB, startup 97.3 %, function 153.9 mV,
 regulation 0.0085 dB, thd_400 -50.4 dBc at 154.1 mV and thd_40 -54.5 dBc at
 153.8 mV.
+
+13. Runs of the production-margin stage
+=======================================
+
+The cells of this stage differ from those of sections 10 to 12 in four ways:
+vcm at 7/10 of vdd, pwl_exp's and erramp's bias from the constant-gm current
+at 1.25 times the unit, outamp's gate bias, and the mismatch bench's first
+level held 4 ms. The three targets were not run in full on these cells: a run
+of `make erramp-range` was started on commit fb707d9 and stopped unfinished to
+free the cores for the sign-off run, and `make mismatch-corners` and
+`make crossings` were not started. Their results on these cells are therefore
+not recorded here, and the gain-range margin stays in signoff/pending.
+
+The runs below were made on scratch copies of the cells with `signoff sim`,
+one bench at a time, and are the attempts at THD under mismatch and at the
+fourth corner that the sign-off run of this stage then judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cells
+     - Run
+     - Result
+   * - Commit 51fb743
+     - thd_levels at four corners, no mismatch
+     - thd_400 -50.1, -40.2, -58.9 and -29.8 dBc at tt, ss_cold, ff_hot and
+       ss_hot; ictrl at 40 nA 13.7 uA at ss_hot, at the clamp
+   * - vcm at 7/10 of vdd
+     - 400 nA for 2.5 ms at ss_cold and ss_hot, no mismatch
+     - thd_400 -39.9 dBc at ss_cold (VGA -37.9 dBc) and -54.9 dBc at ss_hot;
+       tails at 0.38 to 0.47 V and 0.24 to 0.34 V
+   * - vcm at 7/10 of vdd
+     - the same at ss_cold, 30 seeded samples
+     - 21 of 30 samples above -36 dBc at the output (worst -26.9 dBc), 18 of
+       30 at the VGA output (worst -28.0 dBc); the output read worse than the
+       VGA in most samples, from outamp's gate offset (doc/notes/outamp_gate_bias.md)
+   * - Half drive of the quad through an RC network, quad and tails doubled
+     - 400, 120 and 40 nA at four corners, no mismatch
+     - thd_400 at ss_cold -41.8 and -42.6 dBc in two variants (VGA -40.9 and
+       -42.6 dBc); the VGA's largest gain fell by about 5 dB; set aside
+       (doc/design_review.rst, section 8)
+   * - vcm, bias from the constant-gm current at 1.0 and 1.25 times the unit
+     - loop_stability at ss_hot
+     - ripple 6.25 % (vcm alone), 2.08 % and 1.23 % (doc/notes/loop_ss_hot.md)

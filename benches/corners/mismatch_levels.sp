@@ -8,7 +8,7 @@ mismatch: one mismatch sample at three levels, with the loop's state metered
 * `python3 -m kosvane.corners top build/corners_top` writes them.
 
 * levels in nA
-vlevel level 0 pwl(0 400  2.5m 400  2.500001m 120  4.5m 120  4.500001m 40  7m 40)
+vlevel level 0 pwl(0 400  4m 400  4.000001m 120  6m 120  6.000001m 40  8.5m 40)
 
 .include $ROOT/build/corners_top/fixture_metered.spice
 .options klu
@@ -17,7 +17,7 @@ vlevel level 0 pwl(0 400  2.5m 400  2.500001m 120  4.5m 120  4.500001m 40  7m 40
 set num_threads=1
 save v(outp) v(outn) v(level) v(xdut.tia_out) v(xdut.vga_outp) v(xdut.vga_outn)
 save v(xdut.xerramp.cl) v(xdut.hold) i(v.xdut.vmeter_ictrl) i(v.xdut.vmeter_ipwl)
-tran 0.25u 7m 0 0.25u
+tran 0.25u 8.5m 0 0.25u
 let vout = v(outp) - v(outn)
 let level = v(level)
 let tia = v(xdut.tia_out)

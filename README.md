@@ -36,9 +36,18 @@ Three circuits bound the loop's recovery from large events. `reset` is held
 while vdd is below a level trip (1.29 to 1.50 V over the corners) and while vdd
 still rises faster than about 1.2 to 2 V/ms, then for 45 us. The detector releases
 CH at about 20 nA while the held value is more than about 12 mV above vset, and
-a clamp stops CL just above the largest control current the loop needs. The
+a clamp stops CL above the largest control current the loop needs. The
 VGA's control current is limited to 0.87 of its pair B tail, tracking the
 constant-gm bias, so that its outputs keep their DC with no input.
+
+The VGA tails, pwl_exp's breakpoints and the error amplifier's bias, the
+clamp's reference among them, all follow the constant-gm current, so ipwl
+takes the same fraction of the tail at a given control current at every
+corner, and the law's full scale (five times pwl_exp's bias current) and the
+clamp move together. vcm, the TIA's reference and the quad's gate level, is
+7/10 of vdd, which keeps the VGA tails above 0.24 V at ss, 1.71 V, 105 C.
+outamp's gates return to vcm through replica-biased subthreshold resistors of
+100 to 200 MOhm, within 0.5 ms of reset and of a DC step at the VGA output.
 
 ## 2. Results
 
