@@ -51,70 +51,63 @@ outamp's gates return to vcm through replica-biased subthreshold resistors of
 
 ## 2. Results
 
-The table below gives the worst figure of each row over the corners tt
-(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and
-ff_hot (ff, 1.89 V, 105 C, low), with its source. "Schematic, extracted" means
-the blocks' netlists in cells/ with estimated wire loads, and pwl_exp extracted
+The table below gives the figures of `signoff run signoff/kosvane.toml` on
+commit 380b0fd (2026-12-23, 8 cores in the work tree) over the corners tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high),
+ff_hot (ff, 1.89 V, 105 C, low) and ss_hot (ss, 1.71 V, 105 C, low), read from
+its run folders while the run went on. "Schematic, extracted" means the
+blocks' netlists in cells/ with estimated wire loads and pwl_exp extracted
 from its drawing (Magic, capacitance only); "schematic" means a block bench
-without pwl_exp. The figures were made by `signoff run signoff/kosvane.toml` on
-commit 2e969b4 on 2026-12-23 (22 minutes on 8 cores, beside other runs), which
-ended at SIGNOFF PASS. The rows of the project's own are marked so. The
-datasheet gives every row's minimum, typical and maximum.
+without pwl_exp. Rows marked "not read" had not finished when this table was
+written; the run's own table, spec/table.md, holds every row. A row that is
+missed stands in signoff/pending with its best figure.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt: output peak at 120 nA, typical | 142.5 to 157.5 mV | 153.98 mV | tt | schematic, extracted | met |
-| function: output peak at 120 nA, every corner | 135 to 165 mV | 153.17 to 154.37 mV | all | schematic, extracted | met |
-| regulation: 40 to 400 nA against 120 nA | at most 1 dB | 0.015 dB | ff_hot | schematic, extracted | met |
-| vga_law_error: largest error from the fitted line | at most 1.5 dB | 0.43 dB | ff_hot | schematic, extracted | met |
-| vga_law_span: span of the fitted line | at least 26 dB | 31.15 dB | ff_hot | schematic, extracted | met |
-| mismatch_sigma: output sigma, 30 samples | at most 7.5 mV | 3.39 mV | tt | schematic, extracted | met |
+| function_tt | 142.5 to 157.5 mV | 153.78 mV | tt | schematic, extracted | met |
+| function | 135 to 165 mV | 152.43 to 154.28 mV | all four | schematic, extracted | met |
+| regulation | at most 1 dB | 0.032 dB | ss_hot | schematic, extracted | met |
+| vga_law_error | at most 1.5 dB | 0.64 dB | ss_hot | schematic, extracted | met |
+| vga_law_span | at least 26 dB | 34.6 dB | ff_hot | schematic, extracted | met |
 | thd_40na | at most -36 dBc | -52.4 dBc | ss_cold | schematic, extracted | met |
-| thd_400na | at most -36 dBc | -40.2 dBc | ss_cold | schematic, extracted | met |
-| settle_high: 400 to 200 nA | at most 3 ms | 0.75 ms | tt | schematic, extracted | met |
-| settle_low: 80 to 40 nA | at most 3 ms | 0.69 ms | tt | schematic, extracted | met |
-| settle_ratio | at most 1.5 | 1.08 | tt | schematic, extracted | met |
-| power | at most 500 uW | 253.5 uW | tt | schematic, extracted | met |
-| tia_phase_margin | at least 55 deg | 70.6 deg | ff_hot | schematic | met |
+| thd_400na | at most -36 dBc | -39.7 dBc | ss_cold | schematic, extracted | met |
+| settle_high, settle_low, settle_ratio | 3 ms, 3 ms, 1.5 | 0.75 ms, 0.70 ms, 1.07 | tt | schematic, extracted | met |
+| power | at most 500 uW | 263 uW | tt | schematic, extracted | met |
+| tia_phase_margin | at least 55 deg | 69.9 deg | ss_hot | schematic | met |
 | detector_phase_margin | at least 45 deg | 87.8 deg | ss_cold | schematic | met |
-| loop_overshoot: 2 dB steps | at most 25 % | 0.15 % | ff_hot | schematic, extracted | met |
-| loop_limit_cycle: envelope ripple | at most 1 % | 0.45 % | ff_hot | schematic, extracted | met |
-| startup: every tail current after ramps and enable, whole channel | at least 90 % | 96.7 % | ss_cold | schematic, extracted | met |
-| model_agreement: model against the channel at 40, 120, 400 nA | at most 3 % | 0.11 % | tt | model, and schematic, extracted | met |
-| regulation_tight (stretch) | at most 0.5 dB | 0.015 dB | ff_hot | schematic, extracted | met |
-| drift (stretch) | at most 2 % | 0.71 % | tt | schematic, extracted | met |
-| thd_400na_mismatch (own): every one of 30 samples | at most -36 dBc | -37.2 dBc | tt, sample 16 | schematic, extracted | met |
-| output_balance (own): outp against outn, 10 to 50 kHz | at most 1 % | 0.010 % | tt | schematic | met |
-| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.9 to 154.5 mV | all | schematic, extracted | met |
-| recovery_ramp (own): after a 1 ms supply ramp | at most 3 ms | 1.35 ms | ff_hot | schematic, extracted | met |
-| recovery_no_input (own): 3 ms without input, then 40 nA | at most 3 ms | 1.47 ms | tt | schematic, extracted | met |
-| recovery_up20 (own): 40 to 400 nA | at most 3 ms | 1.53 ms | tt | schematic, extracted | met |
-| recovery_up_high, recovery_up_low (own): 200 to 400, 40 to 80 nA | at most 3 ms | 1.38 ms | tt | schematic, extracted | met |
-| thd_400na_ff_low_supply (own): ff_hot at 1.71 V | at most -36 dBc | -49.6 dBc | ff_hot, 1.71 V | schematic, extracted | met |
-| reset_trip (own): vdd of the supply-good trip | at most 1.6 V | 1.40 V | ss_cold | schematic | met |
-| release_dead_band (own): release threshold above vset | 5 to 16 mV | 9.9 to 12.2 mV | all | schematic | met |
-| release_dead_band_sigma (own): 30 samples | at most 1.5 mV | 1.19 mV | tt | schematic | met |
-| band (own): 10 and 50 kHz, 40 to 400 nA, against 20 kHz at 120 nA | at most 1 dB | 0.16 dB | tt | schematic, extracted | met |
+| loop_overshoot | at most 25 % | 16.2 % | ss_hot | schematic, extracted | met |
+| loop_limit_cycle | at most 1 % | 1.17 % | ss_hot | schematic, extracted | missed, pending |
+| startup | at least 90 % | 97.6 % | ss_cold (ss_hot not read) | schematic, extracted | met where read |
+| model_agreement | at most 3 % | 0.19 % | tt (ff_hot not read) | model, and schematic, extracted | met where read |
+| thd_400na_mismatch (own) | at most -36 dBc | -36.1 dBc at tt; -29.2 dBc at ss_cold | tt, ss_cold samples | schematic, extracted | missed at ss_cold, pending |
+| thd_40na_mismatch (own) | at most -36 dBc | -41.2 dBc at tt; -37.2 dBc in 26 samples at ss_cold | tt, ss_cold samples | schematic, extracted | met where read |
+
+The rows not in the table (the recovery rows, band, drift, output_balance,
+outamp_gate_return, reset_trip, the release rows, the mismatch amplitude rows
+and mismatch_sigma) had not been read when it was written.
 
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
-0.10 to 0.11 % of the channel's at 40, 120 and 400 nA. The model that
-`make model` builds lies within -0.16 to +0.23 % of the channel at 10, 20 and
+0.17 to 0.19 % of the channel's at 40, 120 and 400 nA at tt, ss_cold and
+ss_hot in the run of 380b0fd. The model that
+`make model` built on commit 3f51510, before this stage, lay within -0.16 to +0.23 % of the channel at 10, 20 and
 50 kHz (doc/band_comparison.rst, channel figures from the same sign-off run). The model's sweeps
 over 10 to 50 kHz and 40 to 400 nA, its spectra, noise and error budget are in
 doc/model_results.rst and doc/budget.rst, from `make model`.
 
 The drawn generator has its own configuration. `signoff run signoff/pwl_exp.toml`
-on the same commit ended at SIGNOFF PASS (9 s): DRC in KLayout and Magic, LVS,
+on commit 301b1b9 ended at SIGNOFF PASS: DRC in KLayout and Magic, LVS,
 extraction, the planted layout fault caught, and its law row, pwl_law at most
-1.5 dB, at 0.84 to 1.00 dB over the corners on the extracted block. It covers
+1.5 dB, at 1.08 to 1.34 dB over the four corners on the extracted block, with
+ictrl swept to the law's full scale of five times its bias current. It covers
 3238 um2.
 
-Three planted faults are caught: tia_miller_small (a Miller capacitor too
-small, caught by tia_phase_margin), pwl_exp_swapped_sinks (two breakpoint sinks
-of the drawing on each other's segment, caught by vga_law_error at 2.35 to
-3.75 dB; it moves the model's fitted law) and pwl_exp_narrow_sink (caught by
-LVS in signoff/pwl_exp.toml).
+Four planted faults are caught: tia_miller_small (a Miller capacitor too
+small, caught by tia_phase_margin), outamp_load_digits (outamp's outn load
+drawn 230 um long in place of 203 um, caught by output_balance; it moves the
+model's outamp share), pwl_exp_swapped_sinks (two breakpoint sinks of the
+drawing on each other's segment, caught by vga_law_error; it moves the model's
+fitted law) and pwl_exp_narrow_sink (caught by LVS in signoff/pwl_exp.toml).
 
 The plot below shows the loop bench at typical, as `make sim` draws it: the
 output and its per-cycle amplitude while the motional current falls from 400 to
@@ -127,11 +120,11 @@ KLayout from the GDS (`make layout`).
 
 ![pwl_exp layout](doc/pwl_exp_layout.png)
 
-The open items stand in signoff/pending, each with its best figure: THD under
-mismatch at ss_cold (make mismatch-corners, outside the sign-off's rows), reset
-after a supply dropout, the ramp hold's ratio, the outamp gate bias over
-seconds, and a model-bin question at ss. None of them is a row of the sign-off
-configurations, which therefore end at SIGNOFF PASS.
+The open items stand in signoff/pending, each with its reason and best
+figure: the rows that the run above missed, the gain-range margin (make
+erramp-range not yet run on these cells), reset after a supply dropout, the
+ramp hold's ratio, a model-bin question at ss, and the parts not built yet
+(supply rejection, the drawn VGA and detector opamp, drive mode).
 
 ## 3. Use
 
