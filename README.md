@@ -142,10 +142,36 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 | `make model` | Runs the model's block runs at tt, ss_cold and ff_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
 | `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
-The clean run of `.ci/run` on commit bb21b84, on 8 cores with an empty HOME and
-shared/ beside the clone, took 20 minutes 40 seconds, of which `make test` took
-1240 s. Its rows were the same figures as the table of section 2, but for
-model_agreement at 0.096 to 0.113 %; both configurations ended at SIGNOFF PASS.
+CI's time was not taken from a clean run of `.ci/run` in this stage. The
+table below gives each bench of `signoff run signoff/kosvane.toml` on commit
+380b0fd, run in the work tree on 8 cores beside other work: its runs and the
+sum of their run times, which for single-threaded ngspice runs is close to
+their CPU time. The run had taken more than 42 minutes and more than 320 CPU-minutes when this
+table was written, with recovery_up6, band, the release rows, reset_trip,
+outamp_dc and the faults still to run (their rows show the runs begun). That
+is over the aim of 30 minutes and 200 CPU-minutes; the mismatch sets at tt and ss_cold
+(60 runs of 8.5 ms) take the largest share. Meeting the aim stays in
+signoff/pending (ci_time).
+
+| Bench | Runs | Run time, minutes |
+|---|---|---|
+| detector_stability | 4 | 0.1 |
+| drift | 1 | 4.9 |
+| loop | 4 | 17.7 |
+| loop_stability | 4 | 48.7 |
+| mismatch | 60 | 159.9 |
+| model | 4 | 38.0 |
+| outamp_balance | 4 | 0.1 |
+| recovery_input | 4 | 2.8 |
+| recovery_ramp | 4 | 8.2 |
+| recovery_up20 | 4 | 0.1 |
+| recovery_up6 | 1 | 0.0 |
+| settle | 1 | 6.9 |
+| startup | 4 | 2.1 |
+| thd | 4 | 26.7 |
+| tia_stability | 4 | 0.0 |
+| vga_law | 4 | 4.7 |
+| all benches | | 321 |
 
 The targets below run outside CI. Their results, failures included, are
 recorded in doc/corner_runs.rst.
