@@ -84,11 +84,16 @@ missed stands in signoff/pending with its best figure.
 | amplitude at 400, 120 and 40 nA under mismatch (own) | 135 to 165 mV | 145.7 to 159.7 mV at ss_cold | ss_cold samples | schematic, extracted | met at ss_cold |
 | recovery_ramp (own) | at most 3 ms | 1.78 ms | ss_hot | schematic, extracted | met |
 | output_balance (own) | at most 1 % | 0.010 % | tt | schematic | met |
+| recovery_no_input (own) | at most 3 ms | 2.70 ms | ss_hot | schematic, extracted | met |
+| recovery_up20 (own) | at most 3 ms | 2.35 ms | ss_hot | schematic, extracted | met |
+| release_dead_band (own) | 5 to 16 mV | 9.9 to 12.2 mV | all four | schematic | met |
+| reset_trip (own) | at most 1.6 V | 1.50 V | ss_hot | schematic | met |
+| drift (stretch) | at most 2 % | 0.72 % | tt | schematic, extracted | met |
 | outamp_gate_return (own) | at most 2 ms | 0.48 ms | ss_cold (signoff sim, one corner at a time) | schematic | met |
 
-The rows not in the table (the other recovery rows, band, drift, reset_trip,
-the release rows, the mismatch amplitude rows at tt and mismatch_sigma) had
-not been read when it was written.
+The rows not in the table (recovery_up_high and recovery_up_low, band,
+release_dead_band_sigma, the mismatch amplitude rows at tt and
+mismatch_sigma) and the faults check had not been read when it was written.
 
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
