@@ -28,9 +28,9 @@ XMbias ib   ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
 
 * coupling
-* 2 pF, over 200 times the gate
+* 2 pF, 39 to 50 times the gate with its Miller part
 Xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* 2 pF, over 200 times the gate
+* 2 pF, 39 to 50 times the gate with its Miller part
 Xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * gate bias currents from the ib diode
@@ -103,12 +103,16 @@ XMln2b copyn2 mirrorn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 XMsp gp reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsn gn reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pair, lvt for tail headroom
-* gm/ID 12.5 at 6 uA sets gm*RL = 5 with 0.4 V on RL; the table gives 13.5
-* at Vds 0.9 V (nfet_01v8_lvt, tt, L 0.5, 4.6 uA/um), less at the pair's Vds
-XM1 outn gp tail vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* pair, standard VT, 6.2 um2 each: the pair's offset turns its odd transfer
+* into a second harmonic, so its Vt sigma is 1.3 mV a device (2 mV for the
+* pair, against 10 mV at lvt 1.3 by 0.5). The kit's voff mismatch of the
+* standard-VT device adds little at this current density.
+* W/L 2.44 sets gm*RL = 5 with 0.4 V on RL (gm/ID 12.3, 1.6 uA/um). Vgs is
+* 0.05 to 0.07 V above the lvt pair's; the tail keeps 0.38 V at ss_cold and
+* ss_hot
+XM1 outn gp tail vss sky130_fd_pr__nfet_01v8 w=3.9 l=1.6 ad=1.131 as=1.131 pd=8.38 ps=8.38
 * matched to XM1
-XM2 outp gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XM2 outp gn tail vss sky130_fd_pr__nfet_01v8 w=3.9 l=1.6 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
 * loads
 * 66.7 kOhm: 6 uA gives 0.4 V
