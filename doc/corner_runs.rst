@@ -1393,3 +1393,84 @@ fourth corner that the sign-off run of this stage then judged.
    * - vcm, bias from the constant-gm current at 1.0 and 1.25 times the unit
      - loop_stability at ss_hot
      - ripple 6.25 % (vcm alone), 2.08 % and 1.23 % (doc/notes/loop_ss_hot.md)
+
+14. The quad's operating point and the VGA prototypes
+=====================================================
+
+A scratch block bench of the VGA (the channel's bias block, outamp as load,
+a 20 kHz sine about vcm at the TIA output level of 400 nA for each corner,
+ipwl set by bisection for 31 mV peak differential at the VGA output) read
+the quad's operating point of the cells of commit 940241a and of the first
+prototype of doc/notes/vga_quad_divider.md (a divider of 0.61 to 0.64, a
+standard-Vt quad on its own gate level, 0.9 MOhm loads). K is the change of
+HD2 per volt of offset in series with one quad gate, from runs at +2 and
+-2 mV; the tails' lowest drain voltage is read over the last 20 cycles; the
+gain ratio is the VGA's gain at 50 kHz at its ipwl limit over 10.5 times its
+400 nA gain. The runs were made with `signoff sim` on 2026-12-23 between
+17:35 and 18:20 UTC; the bench and the prototype cells were not committed.
+The table below gives each figure as before / after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ss_hot
+     - ff_hot
+   * - TIA output peak V
+     - 109 mV
+     - 102 mV
+     - 87 mV
+     - 93 mV
+   * - Divider ratio at the quad
+     - 1 / 0.64
+     - 1 / 0.63
+     - 1 / 0.61
+     - 1 / 0.62
+   * - ipwl at 400 nA
+     - 0.43 / 0.35 uA
+     - 0.73 / 0.71 uA
+     - 1.70 / 2.12 uA
+     - 1.33 / 1.59 uA
+   * - Tails' drain voltage, lowest
+     - 0.376 / 0.210 V
+     - 0.407 / 0.287 V
+     - 0.244 / 0.385 V
+     - 0.410 / 0.387 V
+   * - K
+     - 13.5 / 7.1 per V
+     - 7.7 / 4.2 per V
+     - 4.5 / 2.6 per V
+     - 4.5 / 2.5 per V
+   * - HD3 at the VGA output
+     - -37.9 / -46.5 dBc
+     - -46.1 / -55.7 dBc
+     - -60.8 / -71.6 dBc
+     - -56.2 / -79.2 dBc
+   * - HD2 without offset
+     - -55.0 / -57.3 dBc
+     - -54.7 / -60.8 dBc
+     - -56.0 / -54.6 dBc
+     - -52.7 / -60.6 dBc
+   * - Gain ratio at 50 kHz
+     - 2.65 / 3.51
+     - 2.20 / 2.65
+     - 1.50 / 1.47
+     - 1.73 / 1.82
+
+The prototype met thd_40na and thd_400na at four corners (-51.3 dBc at
+ss_cold the worst at 400 nA), vga_law (0.27 to 0.61 dB, 36.6 to 38.0 dB),
+tia_phase_margin, startup and recovery_no_input in `signoff sim` runs, and
+failed the 30 seeded samples of the mismatch bench at ss_cold: 13 of 30
+amplitudes at 400 nA outside 135 to 165 mV, and 5 of 30 with the quad's
+gates held at their level during reset (doc/notes/vga_quad_divider.md). It
+was not built. outamp's new pair (standard Vt, W 3.9 L 1.6) was built; its
+block runs are in doc/design_review.rst, finding 44.
+
+`make mismatch-corners`, `make erramp-range` and `make crossings` were not
+run in this stage: the VGA change that they were to check was not built, and
+the cells differ from those of commit 940241a only in outamp's pair. Their
+last results stay those of sections 10 to 13, and the gain-range margin stays
+in signoff/pending.

@@ -627,8 +627,122 @@ The half drive through the network lowered the VGA's nominal THD at ss_cold and
 hold the VGA outputs' DC at twice the tail current; with the findings above it
 was set aside.
 
-9. Open cases
-=============
+9. The quad's distortion and outamp's pair offset
+=================================================
+
+The clean CI run of commit 940241a left THD under mismatch at ss_cold as the
+channel's thinnest row: 14 of 30 samples above -36 dBc at 400 nA, worst
+-28.0 dBc, HD2 the largest harmonic in every failing sample. The analysis of
+the quad's distortion (architecture section 10) was checked by one reviewer
+by hand calculation against the kit's model cards and then against a
+scratch run of the quad's operating point; its findings, 39 to 44, are
+restated below with the run that covers each. A VGA sketch answering them (a
+capacitive divider of about 0.6 in front of a standard-Vt quad with its own
+gate DC, loads of 0.9 MOhm) was then reviewed before it was built by one
+fresh reviewer who had only the specification, the plan and the sketch, and
+who checked it with single-device runs of the kit; its findings are 45 to 49.
+The sketch was prototyped in scratch copies of the cells and set aside
+(doc/notes/vga_quad_divider.md); outamp's pair was resized and built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The quad's input and Itail / ipwl at ss_cold were understated: the
+       operating-point run reads V 109 mV, Vov 0.199 V and a ratio of 23.9,
+       so K is about 25 per volt and HD3 about -40.5 dBc.
+     - Serious
+     - Target K of 4 to 5 per volt at ss_cold and HD3 down by two. Not met:
+       the VGA of 940241a stands.
+     - thd_400na_mismatch at tt and ss_cold, in signoff/pending with the
+       attempts of doc/notes/vga_quad_divider.md.
+   * - 40
+     - Twice the overdrive and twice the tail bind at ss_hot, where the
+       constant-gm bias gives the largest Vov (0.48 V).
+     - Serious
+     - Each lever costed at ss_hot. Confirmed by the prototype with twice
+       the tail: Vov near 0.68 V at ss_hot, HD2 -42.7 dBc without mismatch,
+       gain ratio 0.82.
+     - thd_400na and thd_40na at ss_hot; the block-bench runs of the note.
+   * - 41
+     - Is all the HD2 the quad's offset term? Checked: yes, with K of 25 per
+       volt the term predicts the measured worst and count.
+     - None
+     - None beyond 39.
+     - As 39.
+   * - 42
+     - The Itail / ipwl floor was stated at the wrong corner, on a guess.
+     - Moderate
+     - Measured ratios in the plan.
+     - make erramp-range; not run in this stage (signoff/pending
+       gain_range_margin).
+   * - 43
+     - A divider with the quad's own gate DC and a standard-Vt quad were
+       missing from the levers.
+     - Serious
+     - Prototyped: K from 13.5 to 7.1 per volt and HD3 from -37.9 to
+       -46.5 dBc at ss_cold in the block bench of the note, but see 45 to 48.
+     - The note's block-bench runs at four corners.
+   * - 44
+     - The HD2 at 40 nA is outamp's pair offset (lvt W 1.3 L 0.5, 10 mV of
+       offset sigma for the pair at 30 mV peak).
+     - Serious
+     - outamp's pair is standard Vt at W 3.9 L 1.6 (6.2 um2 a device, W/L
+       kept for the gain of 5): in a block run of outamp with 30 seeded
+       samples its worst HD2 fell from -35.5 to -51.3 dBc at ss_cold and
+       from -39.9 to -55.8 dBc at tt; Cc is 39 to 50 times its gate with
+       the Miller part; gain 4.70 to 5.43 over the corners.
+     - thd_40na_mismatch at tt and ss_cold; output_balance and
+       outamp_gate_return at four corners.
+   * - 45
+     - The sketch's K ratio of 1.9 at ss_cold rests on the bench's K; the
+       kit's gm/ID (8.5 against 8.2 per volt at 5 uA, -40 C) gives a ratio
+       near 0.73 once the gain is bought back through the loads, and a
+       worst sample near -38 dBc.
+     - Serious
+     - Not built. The block bench measured 7.1 against 13.5 per volt;
+       the channel's 30 samples did not reach a regulated 400 nA window in
+       every sample (finding 47), so the ratio in the channel was not read.
+     - The note's runs.
+   * - 46
+     - The gain range at ss_hot: the bleed's own output resistance
+       (1.06 MOhm at ss_hot) halves the 0.9 MOhm load there, so 40 nA at
+       50 kHz needs 0.89 of the ipwl limit.
+     - Serious
+     - Not built. Cascoded and self-biased loads were prototyped; at ss_hot
+       they ran out of headroom (the note).
+     - make erramp-range on any future VGA.
+   * - 47
+     - With 0.45 uA of DC in the loads, a 1 % bleed error moves the output
+       DC enough to cost 3.8 dB of gain at ss_hot.
+     - Serious
+     - Not built. Confirmed in 30 samples at ss_cold: 13 (then 5, with the
+       gate switches of 48) of 30 amplitudes at 400 nA left 135 to 165 mV as
+       the VGA's output DC moved after reset and kicked outamp's gates.
+     - amplitude_400na_mismatch at ss_cold, on the prototype (the note).
+   * - 48
+     - The quad's gates charge through 10 MOhm for about 80 us after
+       enable, past the end of reset.
+     - Moderate
+     - Prototyped with PMOS switches to the gate level while reset is high;
+       not built.
+     - The note's second 30-sample run.
+   * - 49
+     - The gate bias's high-pass adds 11 to 16 degrees of lead at 10 kHz and
+       its resistors twice Rf's noise at 20 kHz.
+     - Minor
+     - Not built; to be budgeted in the drive mode's phase plan if the
+       divider returns.
+     - None.
+
+10. Open cases
+==============
 
 The cases below are open and stand in signoff/pending with their figures.
 

@@ -48,6 +48,8 @@ clamp move together. vcm, the TIA's reference and the quad's gate level, is
 7/10 of vdd, which keeps the VGA tails above 0.24 V at ss, 1.71 V, 105 C.
 outamp's gates return to vcm through replica-biased subthreshold resistors of
 100 to 200 MOhm, within 0.5 ms of reset and of a DC step at the VGA output.
+Its input pair is standard Vt at 6.2 um2 a device, so that the pair's offset,
+which turns its odd transfer into a second harmonic, stays near 2 mV sigma.
 
 ## 2. Results
 
