@@ -263,7 +263,9 @@ extracted netlist.
 =============
 
 The items below are not met or not built, and stand in signoff/pending with
-their best figures: THD under mismatch at ss_cold (12 of 30 samples above
--36 dBc at 400 nA, worst -27.5 dBc), reset after a supply dropout, the ratio of
-the ramp hold of reset, the DC of outamp's gates over seconds, and a model-bin
-question of nfet_01v8 W 0.42 L 19 at ss.
+their best figures: THD under mismatch at 400 nA at ss_cold (13 of 30 samples
+above -36 dBc, worst -27.8 dBc, in the clean CI run of 49e8e34), the envelope
+ripple after a 2 dB step at ss_hot (1.16 % against 1 %), the gain-range
+margin, reset after a supply dropout, the ratio of the ramp hold of reset, a
+model-bin question of nfet_01v8 W 0.42 L 19 at ss, supply rejection, the drawn
+VGA and detector opamp, and drive mode.

@@ -746,13 +746,14 @@ The sketch was prototyped in scratch copies of the cells and set aside
 
 The cases below are open and stand in signoff/pending with their figures.
 
-- THD under mismatch at ss_cold: with every repair in, 12 of 30 samples
-  exceed -36 dBc at 400 nA (worst -27.5 dBc) and 6 at 40 nA (worst
-  -28.4 dBc), and one sample reads 166.0 mV (doc/corner_runs.rst, section 9).
-  The causes are the quad's pair offsets, scaled by Itail / ipwl of about 23 at
-  400 nA, and outamp's gate offset after reset.
-- The DC of the outamp gates over seconds, set by leakage against the
-  pseudo-resistors (finding of the balance bench, pending row outamp_gate_bias).
+- THD under mismatch at 400 nA at ss_cold: the quad's pair offsets, scaled by
+  Itail / ipwl of about 24 at 400 nA (findings 39 and 45 to 47). The VGA
+  prototypes that cut K and HD3 are in doc/notes/vga_quad_divider.md.
+- loop_limit_cycle at ss_hot: the envelope still recovering 1 ms after the
+  50 to 40 nA step (doc/notes/loop_ss_hot.md).
+- The gain-range margin (make erramp-range), not run on these cells.
 - Findings 22 and 23: the ramp hold's ratio and reset after a dropout.
 - The droop sink and the ramp diode, nfet_01v8 W 0.42 L 19, sit in a model bin
   that fails ngspice's parameter check at ss.
+- Supply rejection (finding 31), the drawn VGA and detector opamp, and drive
+  mode (findings 26 to 30), not built.

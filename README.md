@@ -53,61 +53,73 @@ which turns its odd transfer into a second harmonic, stays near 2 mV sigma.
 
 ## 2. Results
 
-The table below gives the figures of `signoff run signoff/kosvane.toml` on
-commit 380b0fd (2026-12-23, 8 cores in the work tree) over the corners tt
-(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high),
-ff_hot (ff, 1.89 V, 105 C, low) and ss_hot (ss, 1.71 V, 105 C, low), read from
-its run folders while the run went on. "Schematic, extracted" means the
-blocks' netlists in cells/ with estimated wire loads and pwl_exp extracted
-from its drawing (Magic, capacitance only); "schematic" means a block bench
-without pwl_exp. Rows marked "not read" had not finished when this table was
-written; the run's own table, spec/table.md, holds every row. A row that is
-missed stands in signoff/pending with its best figure.
+The table below gives the figures of the clean run of `.ci/run` on commit
+49e8e34 (2026-12-23, a fresh clone with an empty HOME and a copy of shared/
+beside it, 8 cores, the machine otherwise idle), over the corners tt (1.80 V,
+27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot (ff,
+1.89 V, 105 C, low) and ss_hot (ss, 1.71 V, 105 C, low). `signoff run
+signoff/kosvane.toml` ended at SIGNOFF OPEN, with 35 of 37 spec items and 3
+of 3 faults passed; the two missed rows stand in signoff/pending.
+"Schematic, extracted" means the blocks' netlists in cells/ with estimated
+wire loads and pwl_exp extracted from its drawing (Magic, capacitance only);
+"schematic" means a block bench without pwl_exp. The run's own table,
+build/signoff/kosvane/spec/table.md, holds every row.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt | 142.5 to 157.5 mV | 153.78 mV | tt | schematic, extracted | met |
-| function | 135 to 165 mV | 152.43 to 154.28 mV | all four | schematic, extracted | met |
+| function | 135 to 165 mV | 152.45 to 154.28 mV | all four | schematic, extracted | met |
 | regulation | at most 1 dB | 0.032 dB | ss_hot | schematic, extracted | met |
 | vga_law_error | at most 1.5 dB | 0.64 dB | ss_hot | schematic, extracted | met |
 | vga_law_span | at least 26 dB | 34.6 dB | ff_hot | schematic, extracted | met |
-| thd_40na | at most -36 dBc | -52.4 dBc | ss_cold | schematic, extracted | met |
+| mismatch_sigma | at most 7.5 mV | 3.94 mV | tt, 30 samples | schematic, extracted | met |
+| thd_40na | at most -36 dBc | -52.5 dBc | ss_cold | schematic, extracted | met |
 | thd_400na | at most -36 dBc | -39.7 dBc | ss_cold | schematic, extracted | met |
 | settle_high, settle_low, settle_ratio | 3 ms, 3 ms, 1.5 | 0.75 ms, 0.70 ms, 1.07 | tt | schematic, extracted | met |
 | power | at most 500 uW | 263 uW | tt | schematic, extracted | met |
 | tia_phase_margin | at least 55 deg | 69.9 deg | ss_hot | schematic | met |
 | detector_phase_margin | at least 45 deg | 87.8 deg | ss_cold | schematic | met |
-| loop_overshoot | at most 25 % | 16.2 % | ss_hot | schematic, extracted | met |
-| loop_limit_cycle | at most 1 % | 1.17 % | ss_hot | schematic, extracted | missed, pending |
+| loop_overshoot | at most 25 % | 16.4 % | ss_hot | schematic, extracted | met |
+| loop_limit_cycle | at most 1 % | 1.16 % | ss_hot (0.21 to 0.24 % elsewhere) | schematic, extracted | missed, pending |
 | startup | at least 90 % | 97.6 % | ss_cold | schematic, extracted | met |
-| model_agreement | at most 3 % | 0.19 % | tt; ff_hot not measured (a block run's log line cut by an ngspice note) | model, and schematic, extracted | pending at ff_hot |
-| thd_400na_mismatch (own) | at most -36 dBc | -36.1 dBc at tt; -29.2 dBc at ss_cold, 14 of 30 samples above | tt, ss_cold samples | schematic, extracted | missed at ss_cold, pending |
-| thd_40na_mismatch (own) | at most -36 dBc | -41.2 dBc at tt; -37.2 dBc at ss_cold | tt, ss_cold samples | schematic, extracted | met |
-| amplitude at 400, 120 and 40 nA under mismatch (own) | 135 to 165 mV | 145.7 to 159.7 mV at ss_cold | ss_cold samples | schematic, extracted | met at ss_cold |
-| recovery_ramp (own) | at most 3 ms | 1.78 ms | ss_hot | schematic, extracted | met |
+| model_agreement | at most 3 % | 0.25 % | ff_hot (0.17 to 0.19 % elsewhere) | model, and schematic, extracted | met |
+| thd_400na_mismatch (own) | at most -36 dBc | -38.4 dBc at tt; -27.8 dBc at ss_cold (sample 3), 13 of 30 samples above | tt, ss_cold samples | schematic, extracted | missed at ss_cold, pending |
+| thd_40na_mismatch (own) | at most -36 dBc | -50.2 dBc at tt; -46.8 dBc at ss_cold | tt, ss_cold samples | schematic, extracted | met |
+| amplitude at 400, 120 and 40 nA under mismatch (own) | 135 to 165 mV | 145.4 to 163.5 mV | tt, ss_cold samples | schematic, extracted | met |
 | output_balance (own) | at most 1 % | 0.010 % | tt | schematic | met |
-| recovery_no_input (own) | at most 3 ms | 2.70 ms | ss_hot | schematic, extracted | met |
-| recovery_up20 (own) | at most 3 ms | 2.35 ms | ss_hot | schematic, extracted | met |
-| release_dead_band (own) | 5 to 16 mV | 9.9 to 12.2 mV | all four | schematic | met |
+| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.4 to 154.3 mV | all four | schematic, extracted | met |
+| recovery_ramp (own) | at most 3 ms | 1.79 ms | ss_hot | schematic, extracted | met |
+| recovery_no_input (own) | at most 3 ms | 2.78 ms | ff_hot | schematic, extracted | met |
+| recovery_up20 (own) | at most 3 ms | 2.17 ms | ss_hot | schematic, extracted | met |
+| recovery_up_high, recovery_up_low (own) | at most 3 ms | 1.98 ms, 2.05 ms | ss_hot | schematic, extracted | met |
+| thd_400na_ff_low_supply (own) | at most -36 dBc | -50.2 dBc | ff_hot at 1.71 V | schematic, extracted | met |
 | reset_trip (own) | at most 1.6 V | 1.50 V | ss_hot | schematic | met |
-| drift (stretch) | at most 2 % | 0.72 % | tt | schematic, extracted | met |
-| outamp_gate_return (own) | at most 2 ms | 0.48 ms | ss_cold (signoff sim, one corner at a time) | schematic | met |
+| release_dead_band (own) | 5 to 16 mV | 9.9 to 12.2 mV | all four | schematic | met |
+| release_dead_band_sigma (own) | at most 1.5 mV | 1.19 mV | tt, 30 samples | schematic | met |
+| band (own) | at most 1 dB | 0.19 dB | ss_hot | schematic, extracted | met |
+| outamp_gate_return (own) | at most 2 ms | 0.48 ms | ss_cold | schematic | met |
+| regulation_tight (stretch) | at most 0.5 dB | 0.032 dB | ss_hot | schematic, extracted | met |
+| drift (stretch) | at most 2 % | 0.73 % | tt | schematic, extracted | met |
 
-The rows not in the table (recovery_up_high and recovery_up_low, band,
-release_dead_band_sigma, the mismatch amplitude rows at tt and
-mismatch_sigma) and the faults check had not been read when it was written.
+outamp's input pair is now standard Vt at W 3.9 L 1.6 (6.2 um2 a device, 2 mV
+of offset sigma for the pair, against 10 mV for the lvt pair at W 1.3 L 0.5).
+Against the clean run of 940241a this moved the worst of 30 samples at ss_cold
+from -37.2 to -46.8 dBc at 40 nA, and at tt from -36.1 to -38.4 dBc at
+400 nA. THD at 400 nA under mismatch at ss_cold is still set by the VGA
+quad's pair offsets (13 of 30 samples above -36 dBc, against 14); the VGA
+prototypes that cut the quad's offset term and HD3 failed other rows and
+were not built (doc/notes/vga_quad_divider.md, doc/design_review.rst
+section 9, doc/corner_runs.rst section 14).
 
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
-0.17 to 0.19 % of the channel's at 40, 120 and 400 nA at tt, ss_cold and
-ss_hot in the run of 380b0fd. The model that
-`make model` built on commit 3f51510, before this stage, lay within -0.16 to +0.23 % of the channel at 10, 20 and
-50 kHz (doc/band_comparison.rst, channel figures from the same sign-off run). The model's sweeps
-over 10 to 50 kHz and 40 to 400 nA, its spectra, noise and error budget are in
-doc/model_results.rst and doc/budget.rst, from `make model`.
+0.17 to 0.25 % of the channel's at 40, 120 and 400 nA at the four corners in
+the run of 49e8e34. The model's sweeps over 10 to 50 kHz and 40 to 400 nA, its
+spectra, noise and error budget are in doc/model_results.rst and
+doc/budget.rst, from `make model`.
 
 The drawn generator has its own configuration. `signoff run signoff/pwl_exp.toml`
-on commit 301b1b9 ended at SIGNOFF PASS: DRC in KLayout and Magic, LVS,
+in the same run ended at SIGNOFF PASS: DRC in KLayout and Magic, LVS,
 extraction, the planted layout fault caught, and its law row, pwl_law at most
 1.5 dB, at 1.08 to 1.34 dB over the four corners on the extracted block, with
 ictrl swept to the law's full scale of five times its bias current. It covers
@@ -132,10 +144,10 @@ KLayout from the GDS (`make layout`).
 ![pwl_exp layout](doc/pwl_exp_layout.png)
 
 The open items stand in signoff/pending, each with its reason and best
-figure: the rows that the run above missed, the gain-range margin (make
-erramp-range not yet run on these cells), reset after a supply dropout, the
-ramp hold's ratio, a model-bin question at ss, and the parts not built yet
-(supply rejection, the drawn VGA and detector opamp, drive mode).
+figure: the two rows that the run above missed, the gain-range margin (make
+erramp-range not run on these cells), reset after a supply dropout, the ramp
+hold's ratio, a model-bin question at ss, and the parts not built yet (supply
+rejection, the drawn VGA and detector opamp, drive mode).
 
 ## 3. Use
 
@@ -149,36 +161,41 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 | `make model` | Runs the model's block runs at tt, ss_cold and ff_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
 | `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
-CI's time was not taken from a clean run of `.ci/run` in this stage. The
-table below gives each bench of `signoff run signoff/kosvane.toml` on commit
-380b0fd, run in the work tree on 8 cores beside other work: its runs and the
-sum of their run times, which for single-threaded ngspice runs is close to
-their CPU time. The run had taken more than 42 minutes and more than 320 CPU-minutes when this
-table was written, with recovery_up6, band, the release rows, reset_trip,
-outamp_dc and the faults still to run (their rows show the runs begun). That
-is over the aim of 30 minutes and 200 CPU-minutes; the mismatch sets at tt and ss_cold
-(60 runs of 8.5 ms) take the largest share. Meeting the aim stays in
-signoff/pending (ci_time).
+The clean run of `.ci/run` on commit 49e8e34 above took 24 min 33 s on 8
+cores and 167.7 CPU-minutes (user and system time of the whole run, from
+/usr/bin/time), inside CI's aim of 30 minutes and 200 CPU-minutes. `make
+test` took 1473 s of it; the spec check of signoff/kosvane.toml 1357 s and
+its faults 74 s; signoff/pwl_exp.toml about 10 s. The table below gives each
+bench of signoff/kosvane.toml in that run: its runs and the sum of their run
+times, each taken as the span of the file times in its run folder, which for
+single-threaded ngspice runs is close to their CPU time.
 
 | Bench | Runs | Run time, minutes |
 |---|---|---|
-| detector_stability | 4 | 0.1 |
-| drift | 1 | 4.9 |
-| loop | 4 | 17.7 |
-| loop_stability | 4 | 48.7 |
-| mismatch | 60 | 159.9 |
-| model | 4 | 38.0 |
-| outamp_balance | 4 | 0.1 |
-| recovery_input | 4 | 2.8 |
-| recovery_ramp | 4 | 8.2 |
-| recovery_up20 | 4 | 0.1 |
-| recovery_up6 | 1 | 0.0 |
-| settle | 1 | 6.9 |
-| startup | 4 | 2.1 |
-| thd | 4 | 26.7 |
+| band | 4 | 17.9 |
+| detector_stability | 4 | 0.0 |
+| drift | 1 | 1.8 |
+| loop | 4 | 7.2 |
+| loop_stability | 4 | 16.7 |
+| mismatch | 60 | 58.4 |
+| model | 4 | 17.9 |
+| outamp_balance | 4 | 0.0 |
+| outamp_dc | 4 | 1.5 |
+| recovery_input | 4 | 4.7 |
+| recovery_ramp | 4 | 3.7 |
+| recovery_up20 | 4 | 4.6 |
+| recovery_up6 | 4 | 10.6 |
+| release_threshold | 34 | 4.5 |
+| reset_trip | 4 | 0.1 |
+| settle | 1 | 2.2 |
+| startup | 4 | 0.8 |
+| thd | 5 | 10.7 |
 | tia_stability | 4 | 0.0 |
-| vga_law | 4 | 4.7 |
-| all benches | | 321 |
+| vga_law | 4 | 2.0 |
+| all benches | 161 | 165.3 |
+
+On a 2-core machine the same CPU time gives about 85 minutes, inside CI's
+limit of 120.
 
 The targets below run outside CI. Their results, failures included, are
 recorded in doc/corner_runs.rst.
@@ -199,7 +216,7 @@ KLayout or the kit is missing.
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off. Both configurations end at SIGNOFF PASS; the open items of signoff/pending are not rows of either |
+| signoff | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off. signoff/pwl_exp.toml ends at SIGNOFF PASS; signoff/kosvane.toml ends at SIGNOFF OPEN while rows of signoff/pending fail, so the channel is not signed off |
 | ngspice 45 | Every bench, and the gm/ID sweeps |
 | Magic, Netgen, KLayout | DRC, LVS and extraction of pwl_exp (run by signoff); KLayout also draws the layout picture |
 | SKY130 (sky130A under PDK_ROOT) | Device models and rule decks |
