@@ -1474,3 +1474,9 @@ run in this stage: the VGA change that they were to check was not built, and
 the cells differ from those of commit 940241a only in outamp's pair. Their
 last results stay those of sections 10 to 13, and the gain-range margin stays
 in signoff/pending.
+
+`make model` was run on commit 706e3a2 after the clean CI run. Its model
+sweeps at tt, ss_cold and ff_hot ran (218 s on 8 cores) and feed the
+datasheet; its mismatch step failed in 13 of 30 samples at tt, where the
+outamp block run had not settled (doc/notes/model_outamp_settling.md), so
+doc/model_results.rst and doc/budget.rst were not rewritten.
