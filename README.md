@@ -165,7 +165,7 @@ The clean run of `.ci/run` on commit 49e8e34 above took 24 min 33 s on 8
 cores and 167.7 CPU-minutes (user and system time of the whole run, from
 /usr/bin/time), inside CI's aim of 30 minutes and 200 CPU-minutes. `make
 test` took 1473 s of it; the spec check of signoff/kosvane.toml 1357 s and
-its faults 74 s; signoff/pwl_exp.toml about 10 s. The table below gives each
+its faults 74 s; the checks of signoff/pwl_exp.toml add to 11 s. The table below gives each
 bench of signoff/kosvane.toml in that run: its runs and the sum of their run
 times, each taken as the span of the file times in its run folder, which for
 single-threaded ngspice runs is close to their CPU time.
