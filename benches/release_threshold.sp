@@ -27,9 +27,10 @@ Xerr   vdd 0 vset hold ibe reset ictrl erramp
 
 .control
 set num_threads=1
-save v(hold) v(xerr.cl) v(xrel.cout) @m.xrel.xmrl.msky130_fd_pr__nfet_01v8[id]
+save v(hold) v(xerr.cl) v(xrel.cout) @m.xrel.xmrl.xm1.msky130_fd_pr__nfet_01v8[id]
 dc vhold 0.065 0.11 0.0002
-let irel = @m.xrel.xmrl.msky130_fd_pr__nfet_01v8[id]
+* XMrl is six units in parallel
+let irel = 6 * @m.xrel.xmrl.xm1.msky130_fd_pr__nfet_01v8[id]
 let hold_mv = 1000 * (v(hold) - 0.075)
 let half = 0.5 * vecmax(irel)
 meas dc m_threshold find hold_mv when irel=half rise=1

@@ -21,19 +21,98 @@ XCd   in    sense sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 XRd   sense vss   vss   sky130_fd_pr__res_high_po w=0.35 l=8615
 .ends detector_input
 
+* ---------------------------------------------------------------- droop units
+* The droop current is 1/20 of pbias's diode and then 1/225 of nbias's, each
+* ratio made of one unit device in series or in parallel, so that it holds
+* over process and temperature: 0.20 to 0.25 nA over the four corners. Single
+* devices of other W and L (W 0.42 L 19 against W 28 L 4) gave 0.12 nA at
+* ss_hot and 0.32 nA at ss_cold, tau_h 6.5 ms at ss_hot.
+.subckt detector_nseries2 d g s b
+XM1   d    g    n1   b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   n1   g    s    b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends detector_nseries2
+
+.subckt detector_pseries20 d g s b
+XM1   d    g    n1   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   n1   g    n2   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3   n2   g    n3   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4   n3   g    n4   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5   n4   g    n5   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6   n5   g    n6   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7   n6   g    n7   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8   n7   g    n8   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9   n8   g    n9   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10  n9   g    n10  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM11  n10  g    n11  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12  n11  g    n12  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13  n12  g    n13  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM14  n13  g    n14  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM15  n14  g    n15  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM16  n15  g    n16  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM17  n16  g    n17  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM18  n17  g    n18  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM19  n18  g    n19  b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM20  n19  g    s    b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends detector_pseries20
+
+.subckt detector_nparallel15 d g s b
+XM1   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends detector_nparallel15
+
+.subckt detector_nparallel6 d g s b
+XM1   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends detector_nparallel6
+
+.subckt detector_nseries15 d g s b
+XM1   d    g    n1   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   n1   g    n2   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   n2   g    n3   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   n3   g    n4   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   n4   g    n5   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   n5   g    n6   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7   n6   g    n7   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8   n7   g    n8   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9   n8   g    n9   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10  n9   g    n10  b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11  n10  g    n11  b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12  n11  g    n12  b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13  n12  g    n13  b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14  n13  g    n14  b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15  n14  g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends detector_nseries15
+
 * ---------------------------------------------------------------- bias
 * 2 uA at ib; 1 uA sets the PMOS tail gate pbias, 50 nA the sink gate nbias
 .subckt detector_bias vdd vss ib pbias nbias
 * diode at the ib pin, L 2 for mirror accuracy
 XMib   ib    ib    vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half of the diode: 1 uA
-XMpn   pbias ib    vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two XMib units in series: 1 uA
+XMpn   pbias ib    vss vss detector_nseries2
 * PMOS diode, 1 uA
 XMpd   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* narrow and long: about 50 nA (L 19: the model bins end at 20)
-XMpc   nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak inversion diode for the droop sink, W/L 300 times XMd's
-XMnd   nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* twenty XMpd units in series: 50 nA
+XMpc   nbias pbias vdd vdd detector_pseries20
+* weak inversion diode, fifteen W 1 L 4 units
+XMnd   nbias nbias vss vss detector_nparallel15
 .ends detector_bias
 
 * ---------------------------------------------------------------- opamp
@@ -58,13 +137,13 @@ XM4   out   d1    vss  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64
 .ends detector_opamp
 
 * ---------------------------------------------------------------- release
-* A comparator sinks about 20 nA from CH while hold is above vset by the
+* A comparator sinks about 16 nA from CH while hold is above vset by the
 * pair's built-in offset, 10 to 12 mV over the corners: after an upward step
-* CH follows the falling envelope at 2 mV/us instead of the droop's 23 mV/ms,
+* CH follows the falling envelope at 1.6 mV/us instead of the droop's 22 mV/ms,
 * and the integrator is not wound to the gain floor. A dead band of 30 mV or
 * more would leave the integrator winding down while CH droops through it.
 * While hold sits at vset the switch is off and adds at most 6 pA (ff_hot) to
-* the droop sink's 230 pA.
+* the droop sink's 220 pA.
 * load stack of the comparator: six W 1 L 15 lvt devices, L 90 in all
 .subckt detector_nstack d g s
 XM1   d    g    n1   s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,13 +155,13 @@ XM6   n5   g    s    s  sky130_fd_pr__nfet_01v8_lvt w=1 l=15 ad=0.29 as=0.29 pd=
 .ends detector_nstack
 
 .subckt detector_release vdd vss hold vset pbias nbias
-* tail about 100 nA, two copies of XMpc; 50 nA a side sets the loads' gm/ID
+* tail about 100 nA, two W 0.42 L 19 devices; 50 nA a side sets the loads' gm/ID
 XMct1 ctail pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMct2 ctail pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The pair is 4 to 5 in W, so in weak inversion the output trips where hold
 * exceeds vset by n Ut ln(5/4): 11.7 mV at tt, 9.9 mV at ss_cold, 12.2 mV at
 * ff_hot. 200 um2 and 250 um2 for 0.6 mV of pair offset, which with the
-* erramp's gives 1.2 mV sigma of dead band (30 samples, tt);
+* erramp's gives 0.8 mV sigma of dead band (30 samples, tt);
 * gm/ID 18 (pfet_01v8, tt, L 4, 0.001 uA/um)
 XMca  cout  vset  ctail vdd sky130_fd_pr__pfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcb  cdiode hold ctail vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -94,7 +173,7 @@ XMco  cout   cdiode vss detector_nstack
 * The first stage's low level is soft (near 80 mV at hold = vset) and would
 * leave the switch leaking at 105 C, so a gain stage and an inverter drive
 * the switch gate to the rails.
-* second stage, off while cout is low; its load a 50 nA copy of XMpc
+* second stage, off while cout is low; its load about 50 nA
 XMs2  cinv  cout  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMl2  cinv  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * inverter, minimum W
@@ -102,8 +181,8 @@ XMi3P ron   cinv  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 XMi3N ron   cinv  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * release switch, L 1 for low leakage
 XMrs  hold  ron   rel  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* release current, 20 nA: 0.4 of XMnd's W at its L
-XMrl  rel   nbias vss  vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=23.18 ps=23.18
+* release current, 15 to 17 nA: six of XMnd's fifteen units
+XMrl  rel   nbias vss  vss detector_nparallel6
 .ends detector_release
 
 * ---------------------------------------------------------------- hold
@@ -113,8 +192,8 @@ XMrl  rel   nbias vss  vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 
 XMf   vdd   gate  hold vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * CH, 9.8 pF
 XCh   hold  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* droop sink, 0.23 nA at 75 mV: tau_h about 3.3 ms on CH
-XMd   hold  nbias vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* droop sink, fifteen units in series: 1/225 of XMnd, 0.22 nA, tau_h about 3.3 ms on CH
+XMd   hold  nbias vss  vss detector_nseries15
 * reset switch, L 1 for low leakage
 XMr   hold  reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds the follower off during reset, so hold cannot charge at release

@@ -4,6 +4,11 @@
 * A PMOS symmetric OTA, its pair in weak inversion, integrates vset - hold
 * on CL: gm_e about 0.6 uS on CL = 50 pF, an integrator constant gm_e/CL of
 * about 1.2e4 per second, DC gain about 1200. hold above vset lowers V(CL).
+* The tail is ib/32 through unit stacks, so gm_e goes as ib / (n Ut), as the
+* law's full scale goes as ib: the loop's crossover at 40 nA then moves only
+* with Ut and the resistor and capacitor corners. A single W 0.42 L 8.5 tail
+* took ib/57 at ss_hot and ib/21 at ss_cold, and at ss_hot the crossover fell
+* to 0.6 of tt's (doc/notes/loop_ss_hot.md).
 * V(CL) drives XMr with R1 = 30 kOhm in its source, so ictrl = (V(CL) - Vgs)/R1
 * spans 0 to 10 uA for V(CL) of about 0.3 to 1.1 V; XMc, its gate at the fixed
 * bias vcas, passes that current to the ictrl pin. ib is 1.25 times the
@@ -40,14 +45,32 @@ XM5   n4   g    n5   s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58
 XM6   n5   g    s    s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends erramp_pstack
 
+* four XMib units and seven XMbp units in series, for ratios that hold
+.subckt erramp_nseries4 d g s b
+XM1   d    g    n1   b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   n1   g    n2   b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3   n2   g    n3   b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4   n3   g    s    b sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends erramp_nseries4
+
+.subckt erramp_pseries7 d g s b
+XM1   d    g    n1   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   n1   g    n2   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3   n2   g    n3   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4   n3   g    n4   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5   n4   g    n5   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6   n5   g    n6   b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7   n6   g    s    b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends erramp_pseries7
+
 * ---------------------------------------------------------------- integrator
 .subckt erramp vdd vss vset hold ib reset ictrl
 
 * bias
 * diode at the ib pin, L 2 for mirror accuracy
 XMib  ib    ib    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* quarter of the diode: 0.5 uA
-XMbn  pb    ib    vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* quarter of the diode, ib/4
+XMbn  pb    ib    vss  vss erramp_nseries4
 * PMOS diode, 0.5 uA
 XMbp  pb    pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 uA into the cascode bias stack
@@ -56,8 +79,8 @@ XMcp  vcas  pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMk1  vcas  vcas  vk   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lower diode
 XMk2  vk    vk    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail, about 70 nA
-XMt   tail  pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail, about ib/32: 77 nA at tt, 118 nA at ss_hot
+XMt   tail  pb    vdd  vdd erramp_pseries7
 
 * transconductor
 * weak inversion; 128 um2 for 0.8 mV pair offset

@@ -103,8 +103,12 @@ def _table(path, names):
         raise BlockError(str(error)) from None
 
 
-def _echoed(text, key, count):
-    """Numbers of the lines that start with `key`, each with `count` of them."""
+def _echoed(path, key, count):
+    """Numbers of the lines of a deck's own file that start with `key`, each with `count` of them."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        raise BlockError(f"no file {Path(path).name}") from None
     rows = []
     for line in text.splitlines():
         fields = line.split()
@@ -118,7 +122,7 @@ def _echoed(text, key, count):
             raise BlockError(f"expected {count} numbers in: {line.strip()[:80]}")
         rows.append(values)
     if not rows:
-        raise BlockError(f"no '{key}' line in the log")
+        raise BlockError(f"no '{key}' line in {Path(path).name}")
     return np.array(rows)
 
 
@@ -146,8 +150,8 @@ def read_pwl(folder):
     return model.fit_pwl(data["control"], data["output"])
 
 
-def read_vga(folder, text):
-    rows = _echoed(text, "gain", 4)
+def read_vga(folder):
+    rows = _echoed(Path(folder) / "vga_gain.txt", "gain", 4)
     # past the VGA's ipwl limit the sink asks for more and no more flows; the table ends there
     rising = np.concatenate([[True], rows[1:, 0] > rows[:-1, 0] * (1 + LIMIT_STEP)])
     end = len(rows) if rising.all() else int(np.argmin(rising))
@@ -277,10 +281,10 @@ def read_tia(folder):
     return model.Tia(response["t"], response["magnitude"], noise["t"], noise["density"])
 
 
-def read_erramp(folder, text):
+def read_erramp(folder):
     data = _table(Path(folder) / "erramp_dc.txt", ["control", "integrator"])
     hold, control, integrator = data["t"], data["control"], data["integrator"]
-    echoed = _echoed(text, "erramp", 3)[-1]
+    echoed = _echoed(Path(folder) / "erramp_point.txt", "erramp", 3)[-1]
     hold_mid, control_mid, gm_over_cl = echoed
     if abs(control_mid - 5e-6) > 0.05e-6 or gm_over_cl <= 0:
         raise BlockError(f"erramp: operating point at {control_mid * 1e6:.4g} uA, gm/CL {gm_over_cl:.4g}")
@@ -302,14 +306,16 @@ def read_erramp(folder, text):
 def build(corner):
     """Run every block deck at the corner and return the channel model and its fit errors."""
     pwl, pwl_error = read_pwl(_ran("pwl", corner))
-    vga = read_vga(corner.folder, run("vga", corner))
+    run("vga", corner)
+    vga = read_vga(corner.folder)
     run("outamp", corner)
     outamp = read_outamp(corner.folder)
     run("detector", corner)
     detector = read_detector(corner.folder)
     run("tia", corner)
     tia = read_tia(corner.folder)
-    erramp = read_erramp(corner.folder, run("erramp", corner))
+    run("erramp", corner)
+    erramp = read_erramp(corner.folder)
     channel = model.Channel(tia, pwl, vga, outamp, detector, erramp, VSET)
     return channel, {"pwl_fit_db": pwl_error}
 

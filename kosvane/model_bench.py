@@ -102,7 +102,8 @@ def mismatch(corner):
         outamp = blocks.read_outamp(corner.folder)
         blocks.run("detector", corner)
         detector = blocks.read_detector(corner.folder)
-        erramp = blocks.read_erramp(corner.folder, blocks.run("erramp", corner))
+        blocks.run("erramp", corner)
+        erramp = blocks.read_erramp(corner.folder)
     except (BlockError, MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -227,8 +227,11 @@ def test_missing_block_results_fail(tmp_path):
         blocks.read_detector(tmp_path)
     with pytest.raises(BlockError):
         blocks.read_tia(tmp_path)
+    (tmp_path / "erramp_point.txt").write_text("erramp 0.0748 5e-06 12000\n")
     with pytest.raises(BlockError):
-        blocks.read_erramp(tmp_path, "erramp 0.0748 5e-06 12000\n")
+        blocks.read_erramp(tmp_path)
+    with pytest.raises(BlockError):
+        blocks.read_vga(tmp_path)
 
 
 @pytest.mark.parametrize("case", ["empty.txt", "truncated.txt", "not_numeric.txt", "time_reversed.txt"])
@@ -245,17 +248,19 @@ def test_garbled_block_results_fail(tmp_path, case):
     "gain 1e-6 0.45 nan 0.44\n",
     "gain 2e-6 0.90 0.90 0.88\ngain 1e-6 0.45 0.45 0.44\n",
 ])
-def test_garbled_echo_lines_fail(tmp_path, text):
+def test_garbled_gain_lines_fail(tmp_path, text):
+    (tmp_path / "vga_gain.txt").write_text("* ipwl, then the gain at 10, 20 and 50 kHz\n" + text)
     with pytest.raises(BlockError):
-        blocks.read_vga(tmp_path, text)
+        blocks.read_vga(tmp_path)
 
 
 def test_erramp_off_its_operating_point_fails(tmp_path):
     hold = np.linspace(0.073, 0.077, 11)
     (tmp_path / "erramp_dc.txt").write_text("".join(
         f"{value:.6e} {10e-6 * (0.077 - value) / 0.004:.6e} {value:.6e} {0.5:.6e}\n" for value in hold))
+    (tmp_path / "erramp_point.txt").write_text("erramp 0.0748 2e-06 12000\n")
     with pytest.raises(BlockError):
-        blocks.read_erramp(tmp_path, "erramp 0.0748 2e-06 12000\n")
+        blocks.read_erramp(tmp_path)
 
 
 def test_failed_simulation_is_refused(tmp_path):

@@ -39,6 +39,7 @@ let control_mid = i(vctl)
 set point = "$holdtext $&control_mid"
 ac lin 1 100 100
 let gm_over_cl = 2*pi*100*mag(v(xerr.cl)/v(hold))
-echo "erramp $point $&gm_over_cl"
+* written to a file of its own, out of reach of ngspice's notes
+echo "erramp $point $&gm_over_cl" > erramp_point.txt
 .endc
 .end

@@ -3,8 +3,10 @@ model_outamp: outamp gain, output share and transfer in operation
 * outamp.sp: VGA and outamp transients at three gain settings
 * ---------------------------------------------------------------------------
 * outamp's gain is read from a transient that starts with reset, as in the
-* channel; the VGA output takes about 1.5 ms to settle after enable. The three settings
-* stand for 400, 120 and 40 nA: ipwl and the TIA amplitude of each level.
+* channel; the VGA output takes about 1.5 ms to settle after enable, and
+* under mismatch outamp's gates move into the third millisecond. The three
+* settings stand for 400, 120 and 40 nA: ipwl and the TIA amplitude of each
+* level.
 .include header.spice
 .include cells.spice
 .include benches/model/references.spice
@@ -49,7 +51,7 @@ while k < 3
   alterparam amplitude = $&level
   reset
   save v(vga_outp) v(vga_outn) v(outp) v(outn)
-  tran 0.167u 2m 0 0.167u
+  tran 0.167u 3m 0 0.167u
   let vga = v(vga_outp) - v(vga_outn)
   let positive = v(outp)
   let output = v(outp) - v(outn)

@@ -40,7 +40,9 @@ xinn  outn  sensen 0 detector_input
 .control
 set num_threads=1
 
-* gains at 10, 20 and 50 kHz, ipwl 0.1 uA up to the VGA's limit
+* gains at 10, 20 and 50 kHz, ipwl 0.1 uA up to the VGA's limit, a line
+* each in vga_gain.txt: a note that ngspice prints cannot cut a line there
+echo "* ipwl, then the gain at 10, 20 and 50 kHz" > vga_gain.txt
 compose sinks values 0.1u 0.25u 0.5u 0.75u 1u 1.5u 2u 2.5u 3u 3.5u 4u 4.5u 5u 5.5u 6u 6.5u 7u 7.5u 8u 8.5u 9u 9.5u 10u 10.5u 11u 11.5u 12u 13u 14u 15u 16u 17u 18u 19u 20u
 let count = length(sinks)
 let k = 0
@@ -55,7 +57,7 @@ while k < count
   let vga10 = vga[0]
   let vga20 = vga[2]
   let vga50 = vga[8]
-  echo "gain $point $&vga10 $&vga20 $&vga50"
+  echo "gain $point $&vga10 $&vga20 $&vga50" >> vga_gain.txt
   destroy all
   setplot const
   let k = k + 1
