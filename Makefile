@@ -100,11 +100,11 @@ crossings: corners-top
 	  --out build/corners_crossings -j $(CORES) || status=1; \
 	$(PYTHON) -m kosvane.corners crossings build/corners_crossings --corners $(CROSSINGS) || status=1; exit $$status
 
-# model sweeps at tt, ss_cold and ff_hot and its mismatch budget at tt;
+# model sweeps at the four corners and its mismatch budget at tt;
 # reads the mismatch bench's sigma from the last `make test`
 model: layout venv
 	@status=0; \
-	$(TIMED) $(CORNERS_SIM) model_sweeps --corner tt,ss_cold,ff_hot --out build/model_sweeps -j $(CORES) || status=1; \
+	$(TIMED) $(CORNERS_SIM) model_sweeps --corner tt,ss_cold,ff_hot,ss_hot --out build/model_sweeps -j $(CORES) || status=1; \
 	$(TIMED) $(CORNERS_SIM) model_mismatch --corner tt --samples 30 --out build/model_mismatch -j $(CORES) || status=1; \
 	$(PYTHON) -m kosvane.sweeps build/model_sweeps build/model_mismatch doc/model_results.rst \
 	  --run "make model on commit $$(git rev-parse --short HEAD)" || status=1; exit $$status

@@ -23,6 +23,8 @@ WINDOW_CYCLES = 10
 THD_CYCLES = 20
 RIPPLE_WINDOW = 1e-3
 STEP_DB_MAX = 2.5
+RECOVERY_BAND = 0.005
+RECOVERY_STEP = (50, 40)
 FINAL_DRIFT = 0.01
 REGULATED_BAND = (0.135, 0.165)
 BAND_FREQUENCIES = {"10k": 10e3, "50k": 50e3}
@@ -352,6 +354,7 @@ def bench_loop_stability(folder, frequency):
     runs = segments(data["t"], data["level"])
     overshoots = []
     ripples = []
+    recoveries = []
     for index, (start, stop, level) in enumerate(runs):
         centres, values = cycle_amplitudes(data["t"], data["vout"], frequency, start, stop)
         tail = centres > stop - RIPPLE_WINDOW
@@ -363,9 +366,15 @@ def bench_loop_stability(folder, frequency):
             continue
         final = float(np.mean(values[-WINDOW_CYCLES:]))
         overshoots.append(overshoot_pct(centres, values, start, final))
+        if (previous, level) == RECOVERY_STEP:
+            recoveries.append(settling_time(centres, values, start, final, RECOVERY_BAND))
     if not overshoots:
         raise MeasureError("no 2 dB step in the run")
-    return {"overshoot_pct": max(overshoots), "ripple_pct": max(ripples)}
+    if len(recoveries) != 1:
+        raise MeasureError(f"{len(recoveries)} steps from {RECOVERY_STEP[0]} to {RECOVERY_STEP[1]} nA, expected one")
+    # the step at the top of the gain range, where the loop is slowest
+    return {"overshoot_pct": max(overshoots), "ripple_pct": max(ripples),
+            "recovery_40na_ms": recoveries[0] * 1e3}
 
 
 def bench_drift(folder, frequency):

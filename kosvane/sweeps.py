@@ -27,7 +27,7 @@ from kosvane import model
 
 FREQUENCIES = (10e3, 12.5e3, 15e3, 20e3, 25e3, 30e3, 40e3, 50e3)
 LEVELS = (40e-9, 60e-9, 80e-9, 120e-9, 160e-9, 200e-9, 280e-9, 400e-9)
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 SPECTRUM_LEVELS = (40e-9, 400e-9)
 REFERENCE = (120e-9, 20e3)
 MISMATCH_FIGURES = ("detector_offset_mv", "erramp_offset_mv", "outamp_share")

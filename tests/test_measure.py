@@ -224,6 +224,32 @@ def test_recovery_up6_times_in_both_orders(first, second):
     assert figures["t_up_low_ms"] == pytest.approx(0.85 * second * 1e3, abs=0.05)
 
 
+def loop_stability_envelope(tau):
+    """0.15 at every level; after the 50 to 40 nA step at 3 ms, a dip of 10 % that recovers with tau."""
+    def envelope(time):
+        dip = np.where(time < 3e-3, 0.0, 0.1 * np.exp(-(time - 3e-3) / tau))
+        return 0.15 * (1 - dip)
+    return envelope
+
+
+def test_loop_stability_recovery_at_40na():
+    tau = 0.2e-3
+    time, level, value = envelope_case([(2e-3, 40), (3e-3, 50), (7e-3, 40)], loop_stability_envelope(tau))
+    folder = WRITTEN / "loop_stability"
+    write_wrdata(folder / "loop_stability.txt", time, [value, level])
+    figures = measure.bench_loop_stability(folder, FREQUENCY)
+    # from 10 % below to 0.5 % below: tau ln 20
+    assert figures["recovery_40na_ms"] == pytest.approx(tau * math.log(20) * 1e3, abs=0.03)
+
+
+def test_loop_stability_without_the_40na_step_fails():
+    time, level, value = envelope_case([(2e-3, 40), (3e-3, 50), (7e-3, 45)], loop_stability_envelope(0.2e-3))
+    folder = WRITTEN / "loop_stability_no_step"
+    write_wrdata(folder / "loop_stability.txt", time, [value, level])
+    with pytest.raises(MeasureError):
+        measure.bench_loop_stability(folder, FREQUENCY)
+
+
 def test_recovery_input_from_zero():
     time, level, value = envelope_case([(2e-3, 0), (6e-3, 40)], step_envelope(2e-3, 2e-3))
     folder = WRITTEN / "recovery_input"

@@ -3,7 +3,9 @@ ipwl_limit: ipwl of the VGA's limit with ictrl past full scale
 * ipwl_limit.sp: pwl_exp and vga, ictrl swept past full scale
 * ---------------------------------------------------------------------------
 * ictrl comes from a current source with 10 MOhm across it (erramp
-* estimate), as in benches/vga_law.sp, and is swept from 0 to 30 uA. The
+* estimate), as in benches/vga_law.sp, and is swept from 0 to 45 uA: at ss_hot
+* ipwl reaches its limit only near 22 uA of ictrl, and the reader needs the
+* last third of the sweep flat. The
 * bias block supplies vcm and the bias currents as in the channel, so the
 * limit follows the constant-gm current; outamp loads the VGA. ictrl and ipwl
 * are metered at the pins of pwl_exp, ictrl positive out of pwl_exp and
@@ -46,7 +48,7 @@ cwn      vga_outn 0  20f
 .control
 set num_threads=1
 save i(vmictrl) i(vmipwl)
-dc ictl 0 30u 0.25u
+dc ictl 0 45u 0.25u
 let ictrl = i(vmictrl)
 let ipwl = i(vmipwl)
 wrdata ipwl_limit.txt ictrl ipwl
