@@ -9,16 +9,15 @@
 * with Ut and the resistor and capacitor corners. A single W 0.42 L 8.5 tail
 * took ib/57 at ss_hot and ib/21 at ss_cold, and at ss_hot the crossover fell
 * to 0.6 of tt's (doc/notes/loop_ss_hot.md).
-* V(CL) drives XMr with R1 = 30 kOhm in its source, so ictrl = (V(CL) - Vgs)/R1
-* spans 0 to 10 uA for V(CL) of about 0.3 to 1.1 V; XMc, its gate at the fixed
-* bias vcas, passes that current to the ictrl pin. ib is 1.25 times the
-* constant-gm current, as pwl_exp's is, so the clamp and the law's full scale
-* move together over the corners; the figures below were taken with ib from
-* the 2 uA ibias mirror. R1 is half the planned
-* 60 kOhm. It was first halved for a standard-Vt diode at the pin, which left
-* only 0.42 V at ss_cold; the diode in pwl_exp is lvt, and 30 kOhm is kept so
-* that V(CL) at 10 uA (0.87 to 1.08 V over the corners) stays inside the range
-* where the DC gain exceeds 300.
+* V(CL) drives XMr with R1 = 24 kOhm in its source, so ictrl = (V(CL) - Vgs)/R1;
+* XMc, its gate at the fixed bias vcas, passes that current to the ictrl
+* pin. ib is 1.25 times the constant-gm current, as pwl_exp's is, so the
+* clamp and the law's full scale move together over the corners, and at
+* ss_hot the loop needs 19.9 uA at 40 nA. With R1 at 30 kOhm V(CL) reached
+* only 24.3 uA there before the OTA's output ran out of swing (1.48 V at
+* 1.71 V), below the clamp; at 24 kOhm V(CL) at 40 nA is 0.89 to 1.13 V over
+* the corners and 0.67 to 0.78 V at 400 nA, inside the range where the DC
+* gain exceeds 300.
 * reset pulls CL to vss while the channel is disabled and settling. A clamp
 * bounds V(CL) just above the control current that the loop needs.
 
@@ -109,44 +108,43 @@ XMen  cl    reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 * Vgs 0.61 V at 10 uA (nfet_01v8, tt, L 0.5, 0.5 uA/um)
 XMr   dr    cl    rs   vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * R1
-XR1   rs    vss   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XR1   rs    vss   vss  sky130_fd_pr__res_high_po w=1 l=72.9
 * cascode, lvt and wide for a small Vds
 XMc   ictrl vcas  dr   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- CL clamp
-* A replica of XMr, XMc and R1 at 1/16 of the current carries ictrl/16
+* A replica of XMr, XMc and R1 at 1/14 of the current carries ictrl/14
 * whenever CL is up, so it follows the corner as XMr does. Its copy is
-* compared at qc with 1 uA from the ib diode: below 13.7 uA (ff_hot) to
-* 14.9 uA (ss_cold) of ictrl the reference holds qc near vss and the clamp is
-* off; above, XMqn takes the excess and XMqk returns it as a sink on CL, which
-* then stops within about 0.1 V. ff_hot at 40 nA needs 10.9 uA, where the
-* clamp sinks 26 pA. With no input CL stops at 1.04 to 1.33 V instead of the
-* OTA's rail near 1.7 V, so the gain unwinds within 0.1 to 0.3 ms.
-* replica of XMr, W 20/16
-XMq   qr    cl    qs   vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* compared at qc with ib/2 from the ib diode: below 11.9 uA (ss_cold) to
+* 25.5 uA (ss_hot) of ictrl, about 6.3 ib, the reference holds qc near vss
+* and the clamp is off; above, XMqn takes the excess and XMqk returns it as a
+* sink on CL, which then stops within about 0.02 V. The loop needs at most
+* 0.61 (ss_cold) to 0.78 (ss_hot) of the clamp's ictrl, at 40 nA and 10 kHz
+* (make erramp-range). With no input CL stops at 1.07 to 1.31 V instead of
+* the OTA's rail, so the gain unwinds quickly.
+* replica of XMr, W 20/14
+XMq   qr    cl    qs   vss sky130_fd_pr__nfet_01v8 w=1.43 l=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 * replica of XMc, so that XMq sees XMr's drain voltage
-XMqc  qp    vcas  qr   vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* replica of R1, sixteen units of it in series
-XRq1  qs    qs1   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq2  qs1   qs2   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq3  qs2   qs3   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq4  qs3   qs4   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq5  qs4   qs5   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq6  qs5   qs6   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq7  qs6   qs7   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq8  qs7   qs8   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq9  qs8   qs9   vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq10 qs9   qs10  vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq11 qs10  qs11  vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq12 qs11  qs12  vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq13 qs12  qs13  vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq14 qs13  qs14  vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq15 qs14  qs15  vss  sky130_fd_pr__res_high_po w=1 l=91.1
-XRq16 qs15  vss   vss  sky130_fd_pr__res_high_po w=1 l=91.1
+XMqc  qp    vcas  qr   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+* replica of R1, fourteen units of it in series
+XRq1  qs    qs1   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq2  qs1   qs2   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq3  qs2   qs3   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq4  qs3   qs4   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq5  qs4   qs5   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq6  qs5   qs6   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq7  qs6   qs7   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq8  qs7   qs8   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq9  qs8   qs9   vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq10 qs9   qs10  vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq11 qs10  qs11  vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq12 qs11  qs12  vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq13 qs12  qs13  vss  sky130_fd_pr__res_high_po w=1 l=72.9
+XRq14 qs13  vss   vss  sky130_fd_pr__res_high_po w=1 l=72.9
 * copy of the replica current, lvt for headroom under XMqc at 1.71 V
 XMqp  qp    qp    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqm  qc    qp    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reference, 1 uA: two XMib units in series, half its current in its model bin
+* reference, ib/2: two XMib units in series, in the diode's model bin
 XMqr1 qc    ib    qm   vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqr2 qm    ib    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * excess above the reference, off while the reference holds qc near vss;
