@@ -53,6 +53,11 @@ names its set by letter.
      - Commit 2941e45, the first with the locked corner ss_hot: pwl_exp
        extracted, the other blocks schematic
      - 2026-12-23, from 12:27 UTC (sections 10 to 12)
+   * - E
+     - Commit 1be9c08: erramp's tail and the droop from unit stacks, R1 of
+       24 kOhm and the clamp's replica at 1/14; pwl_exp extracted, the other
+       blocks schematic
+     - 2026-12-23, from 22:46 UTC (section 15)
 
 The benches of A are those of commit 570961a (mismatch: f657686); the
 uncommitted change to cells/pwl_exp.spice in the tree during A touched its
@@ -1480,3 +1485,79 @@ sweeps at tt, ss_cold and ff_hot ran (218 s on 8 cores) and feed the
 datasheet; its mismatch step failed in 13 of 30 samples at tt, where the
 outamp block run had not settled (doc/notes/model_outamp_settling.md), so
 doc/model_results.rst and doc/budget.rst were not rewritten.
+
+15. Gain range and crossings on commit 1be9c08
+==============================================
+
+The cells of set E differ from those of section 14 in erramp and the
+detector only: erramp's tail is ib/32 and the droop sink 1/9000 of the
+detector's 2 uA, each through unit stacks (doc/notes/loop_ss_hot.md), R1 is
+24 kOhm and the clamp's replica runs at 1/14 (doc/notes/clamp_out_of_reach.md).
+The targets ran with CORES=7 on an otherwise idle 8-core machine.
+
+`make erramp-range` on commit e16c8b5 (the same cells with R1 at 30 kOhm and
+the replica at 1/16; 2026-12-23 22:30 UTC, 249 s wall, 1393 s CPU) failed
+twice: the clamp never engaged at ff_hot and ss_hot, where V(CL) rose to the
+OTA's limit with ictrl at 22.8 and 24.3 uA. An earlier run on e1b0905 also
+failed its ipwl limit at ss_hot, whose sweep ended at 30 uA of ictrl; the
+bench now sweeps to 45 uA. `make erramp-range` on 1be9c08 (22:46 UTC, 206 s
+wall, 1187 s CPU) then passed at every corner. Its margins follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 16 12 18 16 12
+
+   * - Corner
+     - Largest ictrl
+     - Clamp ictrl
+     - Ratio
+     - Largest ipwl
+     - ipwl limit
+     - Ratio
+   * - tt
+     - 10.66 uA
+     - 15.78 uA
+     - 0.676
+     - 6.34 uA
+     - 11.08 uA
+     - 0.572
+   * - ss_cold
+     - 7.22 uA
+     - 11.89 uA
+     - 0.607
+     - 3.55 uA
+     - 7.76 uA
+     - 0.457
+   * - ff_hot
+     - 16.29 uA
+     - 21.32 uA
+     - 0.764
+     - 11.62 uA
+     - 15.99 uA
+     - 0.727
+   * - ss_hot
+     - 19.88 uA
+     - 25.45 uA
+     - 0.781
+     - 14.07 uA
+     - 17.90 uA
+     - 0.786
+
+The largest ictrl and ipwl are at 40 nA and 10 kHz at every corner. Every
+point (40 and 400 nA at 10, 20 and 50 kHz) settled: output 152.8 to 156.6 mV,
+V(CL) 0.666 to 0.783 V at 400 nA and 0.891 to 1.129 V at 40 nA. CL stops
+0.009 to 0.017 V above the clamp's engagement.
+
+`make crossings` on 1be9c08 (22:50 UTC, 289 s wall, 1917 s CPU) met every row
+at the six crossings: tia_phase_margin at least 70.6 deg (ff_hot_1v71),
+detector_phase_margin at least 87.9 deg, pwl_law at most 1.373 dB
+(ff_hot_rc_high), vga_law_error at most 0.54 dB and its span at least 34.3 dB,
+startup at least 97.8 %, the function row 153.0 to 154.5 mV, regulation at
+most 0.018 dB, thd_400na at most -39.7 dBc (ss_cold_1v89) and thd_40na at most
+-53.2 dBc. A run on e1b0905, before the R1 change, read every figure within
+0.15 dB, 0.2 mV and 0.1 % of these.
+
+`make mismatch-corners` was not run on these cells: THD under mismatch at
+ff_hot and ss_hot is set by the VGA's quad and outamp's pair, which this stage
+did not change, and its last results stay those of section 10.
+

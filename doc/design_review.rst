@@ -741,7 +741,97 @@ The sketch was prototyped in scratch copies of the cells and set aside
        divider returns.
      - None.
 
-10. Open cases
+10. The loop at the top of its range, and the model at every corner
+===================================================================
+
+The clean CI run of commit 49e8e34 left loop_limit_cycle at ss_hot (1.16 %)
+and the gain-range margin, never measured on these cells, open; the model
+bench had once lost a VGA figure to a simulator note at ff_hot. The cases
+below were found by the project's own runs in this stage (scratch `signoff
+sim` runs, `make erramp-range` and `make model`), not by a reviewer; findings
+25, 32 and 42 of the earlier rounds are restated with the runs that now cover
+them. No block, path or loop was added, so no sketch went to a fresh
+reviewer; the changes are device ratios and R1 inside erramp and the detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The CL clamp engaged where the loop needs it at ss_hot. Its fix (the
+       clamp's reference from the constant-gm current, with ib) moved the
+       clamp to about 7.3 times ib, out of V(CL)'s reach at ff_hot and ss_hot
+       (near 27 and 31 uA against 22.8 and 24.3 uA reachable): `make
+       erramp-range` on e16c8b5 found no engagement there.
+     - Serious
+     - R1 24 kOhm and the clamp's replica at 1/14: the clamp engages at
+       11.9 to 25.5 uA, about 6.3 times ib, at V(CL) of 1.06 to 1.29 V
+       (doc/notes/clamp_out_of_reach.md).
+     - `make erramp-range` on 1be9c08: largest ictrl 0.61 to 0.78 of the
+       clamp's at four corners, 10 to 50 kHz (doc/corner_runs.rst, section 15).
+   * - 32
+     - At ss_hot the loop ran out of gain at 40 nA.
+     - Serious
+     - As 25; the law and erramp scale with the constant-gm current.
+     - `make erramp-range` on 1be9c08: at ss_hot 19.88 uA of ictrl (0.781 of
+       the clamp) and 14.07 uA of ipwl (0.786 of the VGA's 17.90 uA limit)
+       at 40 nA and 10 kHz; loop_limit_cycle, loop_recovery_40na,
+       model_agreement and band at ss_hot.
+   * - 42
+     - The Itail / ipwl floor was stated at the wrong corner, on a guess.
+     - Moderate
+     - Measured ratios in the plan (23.9 at ss_cold, 17.8 at tt, 12.1 at
+       ss_hot).
+     - `make erramp-range` on 1be9c08 reads ipwl at 400 nA, 20 kHz, of
+       0.377 uA at ss_cold, 0.711 uA at tt, 1.310 uA at ff_hot and 1.675 uA
+       at ss_hot. Scaled by the constant-gm current that sets the tails
+       (1.45, 2.04 and 3.3 uA at ss_cold, tt and ss_hot), tt's 17.8 gives
+       23.9 at ss_cold and 12.2 at ss_hot, the measured ratios.
+   * - 50
+     - The loop's crossover at 40 nA fell to about 0.6 of tt's at ss_hot, and
+       the envelope recovered from the 50 to 40 nA step in 1.68 times tt's
+       time. erramp's tail (W 0.42 L 8.5 from a W 2 L 2 diode) carried ib/57
+       at ss_hot against ib/32 at tt while the law's full scale follows ib,
+       and the droop sink (W 0.42 L 19 from W 28 L 4, fed through another
+       W 0.42 L 19) gave half of tt's current there, tau_h 6.5 ms.
+     - Serious
+     - Every ratio from one unit device in series or in parallel: the tail
+       is ib/32 at every corner (gm_e then goes as ib / (n Ut)), the droop
+       0.20 to 0.25 nA, the release sink 15 to 17 nA
+       (doc/notes/loop_ss_hot.md).
+     - loop_limit_cycle and the project's row loop_recovery_40na (at most
+       1.05 ms, 1.5 times tt's 0.70 ms) at four corners; release_dead_band
+       and its sigma.
+   * - 51
+     - The model's VGA and erramp block runs echoed their figures into the
+       ngspice log, where a note of ngspice's dynamic gmin stepping could
+       cut a line; the note appears at every corner, since outamp's gate
+       networks do not converge from ngspice's zero guess by plain Newton.
+     - Moderate
+     - The block runs write their figures into files of their own
+       (vga_gain.txt, erramp_point.txt); a missing or garbled file fails the
+       model bench (doc/notes/model_gmin_stepping.md).
+     - model_agreement at four corners; tests/test_model.py.
+   * - 52
+     - `make model`'s mismatch step failed in 13 of 30 samples at tt: the
+       outamp block run ended at 2 ms while the gates still moved.
+     - Moderate
+     - The outamp block run is 3 ms long.
+     - `make model` (its mismatch step, 30 samples at tt).
+   * - 53
+     - The ipwl_limit bench swept ictrl to 30 uA; at ss_hot ipwl reaches the
+       VGA's limit only near 22 uA, so the last third of the sweep was not
+       flat and the bench failed there.
+     - Minor
+     - Swept to 45 uA.
+     - `make erramp-range` on 1be9c08 (ipwl limit 17.90 uA at ss_hot).
+
+11. Open cases
 ==============
 
 The cases below are open and stand in signoff/pending with their figures.
