@@ -28,7 +28,9 @@ Xerr   vdd 0 vset hold ibe reset ictrl erramp
 .control
 set num_threads=1
 save v(hold) v(xerr.cl) v(xrel.cout) @m.xrel.xmrl.xm1.msky130_fd_pr__nfet_01v8[id]
-dc vhold 0.065 0.11 0.0002
+* 0.5 mV steps: nearly every point needs gmin stepping, and the
+* crossings are interpolated, within 0.16 mV of a 0.2 mV sweep at four corners
+dc vhold 0.065 0.11 0.0005
 * XMrl is six units in parallel
 let irel = 6 * @m.xrel.xmrl.xm1.msky130_fd_pr__nfet_01v8[id]
 let hold_mv = 1000 * (v(hold) - 0.075)

@@ -30,13 +30,17 @@ curves, the model's error budget and application notes.
 The output is regulated where it leaves the channel. The detector senses outp
 through Cd with its input biased at vss, holds the half amplitude on CH, and the
 error amplifier integrates vset minus the held value on CL. CL drives an NMOS
-with R1 in its source, whose drain current is the control current of pwl_exp.
+with R1 (24 kOhm) in its source, whose drain current is the control current of
+pwl_exp. The error amplifier's tail and the hold's droop current are set by
+ratios of unit devices in series or in parallel, so that the loop's
+crossover at 40 nA and the droop hold over the corners.
 
 Three circuits bound the loop's recovery from large events. `reset` is held
 while vdd is below a level trip (1.29 to 1.50 V over the corners) and while vdd
 still rises faster than about 1.2 to 2 V/ms, then for 45 us. The detector releases
-CH at about 20 nA while the held value is more than about 12 mV above vset, and
-a clamp stops CL above the largest control current the loop needs. The
+CH at 15 to 17 nA while the held value is more than about 12 mV above vset, and
+a clamp stops CL above the largest control current the loop needs, at about
+6.3 times the error amplifier's bias current. The
 VGA's control current is limited to 0.87 of its pair B tail, tracking the
 constant-gm bias, so that its outputs keep their DC with no input.
 
@@ -158,7 +162,7 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 |---|---|
 | `make sim` | Runs the loop bench at typical and writes build/sim/loop_tt.png, the output and its per-cycle amplitude |
 | `make test` | Draws pwl_exp, runs the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make model` | Runs the model's block runs at tt, ss_cold and ff_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
+| `make model` | Runs the model's block runs at tt, ss_cold, ff_hot and ss_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
 | `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
 The clean run of `.ci/run` on commit 49e8e34 above took 24 min 33 s on 8
