@@ -78,8 +78,8 @@ The top cell ``kosvane`` (cells/kosvane.spice) has the pins below, in this order
 
 The channel is specified and simulated over the conditions below. Each row of
 section 4 holds at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
-resistors and capacitors high) and ff_hot (ff, 1.89 V, 105 C, low) unless it
-names fewer.
+resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C, low) and ss_hot
+(ss, 1.71 V, 105 C, low) unless it names fewer.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +127,9 @@ says which. The model row compares the model with the channel in the same run.
 .. include:: characteristics.rst
 
 The drawn generator is signed off on its own. Its row, pwl_law (ipwl in dB
-against ictrl, largest error from its line), reads 0.84 to 1.00 dB over the
-corners on the extracted block, against at most 1.5 dB (``signoff run
-signoff/pwl_exp.toml`` of commit 2e969b4, SIGNOFF PASS).
+against ictrl, largest error from its line), reads 1.08 to 1.34 dB over the
+four corners on the extracted block, against at most 1.5 dB (``signoff run
+signoff/pwl_exp.toml`` in the clean CI run of commit 2c58d80, SIGNOFF PASS).
 
 5. Typical performance curves
 =============================
@@ -183,9 +183,9 @@ through the VGA's input gates, which raises the transimpedance by 1.4 % at
 
 The output departs from twice vset by the terms below. The detector's divider
 and droop raise it, and the offsets move it either way. The mismatch bench's
-sigma is that of the sign-off run of commit 2e969b4. The root sum square of the
-block terms lies within the spread of a sigma taken from 30 samples (about
-13 %) of the channel's.
+sigma is that of the clean CI run of commit 2c58d80. The root sum square of
+the block terms, 2.84 mV, lies 13 % above the channel's 2.52 mV, at the edge
+of the spread of a sigma taken from 30 samples (about 13 %).
 
 .. include:: budget.rst
 
@@ -194,14 +194,14 @@ The model is compared with the channel at 10, 20 and 50 kHz in the table below.
 .. include:: band_comparison.rst
 
 The model's settling time for the two 6 dB downward steps at tt, linearised at
-the final level, is 0.30 and 0.24 ms, against 0.75 and 0.69 ms on the settle
+the final level, is 0.23 and 0.19 ms, against 0.72 and 0.66 ms on the settle
 bench. A 6 dB downward step is a large signal for the detector: its held level
 falls only at the droop rate of about 30 mV/ms, so the loop sees a small error
 until the held level meets the new peaks. With the droop as a slew the model
-gives 0.65 ms for both steps at tt (model_results.rst, section 3). The noise,
+gives 0.60 ms for both steps at tt (model_results.rst, section 3). The noise,
 SNR and jitter figures of the model are estimates from the TIA's .noise through
-the VGA's response; at 40 nA they give 36 to 42 dB of SNR and 43 to 89 ns rms
-of zero-crossing jitter over the corners. The full sweeps are in
+the VGA's response; at 40 nA they give 35 to 43 dB of SNR and 42 to 96 ns rms
+of zero-crossing jitter over the four corners. The full sweeps are in
 model_results.rst.
 
 7. Application notes
@@ -264,8 +264,7 @@ extracted netlist.
 
 The items below are not met or not built, and stand in signoff/pending with
 their best figures: THD under mismatch at 400 nA at ss_cold (13 of 30 samples
-above -36 dBc, worst -27.8 dBc, in the clean CI run of 49e8e34), the envelope
-ripple after a 2 dB step at ss_hot (1.16 % against 1 %), the gain-range
-margin, reset after a supply dropout, the ratio of the ramp hold of reset, a
-model-bin question of nfet_01v8 W 0.42 L 19 at ss, supply rejection, the drawn
-VGA and detector opamp, and drive mode.
+above -36 dBc, worst -27.8 dBc, in the clean CI run of 2c58d80), reset after a
+supply dropout, the ratio of the ramp hold of reset, a model-bin question of
+the ramp diode (nfet_01v8 W 0.42 L 19) at ss, supply rejection, the drawn VGA
+and detector opamp, and drive mode.

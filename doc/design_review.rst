@@ -804,9 +804,10 @@ reviewer; the changes are device ratios and R1 inside erramp and the detector.
        is ib/32 at every corner (gm_e then goes as ib / (n Ut)), the droop
        0.20 to 0.25 nA, the release sink 15 to 17 nA
        (doc/notes/loop_ss_hot.md).
-     - loop_limit_cycle and the project's row loop_recovery_40na (at most
-       1.05 ms, 1.5 times tt's 0.70 ms) at four corners; release_dead_band
-       and its sigma.
+     - loop_limit_cycle (0.10 to 0.14 %) and the project's row
+       loop_recovery_40na (at most 1.05 ms, 1.5 times tt's 0.70 ms; 0.65 to
+       0.75 ms) at four corners in the clean CI run of 2c58d80;
+       release_dead_band and its sigma.
    * - 51
      - The model's VGA and erramp block runs echoed their figures into the
        ngspice log, where a note of ngspice's dynamic gmin stepping could
@@ -816,13 +817,15 @@ reviewer; the changes are device ratios and R1 inside erramp and the detector.
      - The block runs write their figures into files of their own
        (vga_gain.txt, erramp_point.txt); a missing or garbled file fails the
        model bench (doc/notes/model_gmin_stepping.md).
-     - model_agreement at four corners; tests/test_model.py.
+     - model_agreement at four corners (0.16 to 0.26 % in the clean CI run
+       of 2c58d80); tests/test_model.py.
    * - 52
      - `make model`'s mismatch step failed in 13 of 30 samples at tt: the
        outamp block run ended at 2 ms while the gates still moved.
      - Moderate
      - The outamp block run is 3 ms long.
-     - `make model` (its mismatch step, 30 samples at tt).
+     - `make model` on 1be9c08: all 30 samples of its mismatch step at tt
+       read.
    * - 53
      - The ipwl_limit bench swept ictrl to 30 uA; at ss_hot ipwl reaches the
        VGA's limit only near 22 uA, so the last third of the sweep was not
@@ -839,11 +842,13 @@ The cases below are open and stand in signoff/pending with their figures.
 - THD under mismatch at 400 nA at ss_cold: the quad's pair offsets, scaled by
   Itail / ipwl of about 24 at 400 nA (findings 39 and 45 to 47). The VGA
   prototypes that cut K and HD3 are in doc/notes/vga_quad_divider.md.
-- loop_limit_cycle at ss_hot: the envelope still recovering 1 ms after the
-  50 to 40 nA step (doc/notes/loop_ss_hot.md).
-- The gain-range margin (make erramp-range), not run on these cells.
 - Findings 22 and 23: the ramp hold's ratio and reset after a dropout.
-- The droop sink and the ramp diode, nfet_01v8 W 0.42 L 19, sit in a model bin
-  that fails ngspice's parameter check at ss.
+- The ramp diode of the bias cell, nfet_01v8 W 0.42 L 19, sits in a model bin
+  that fails ngspice's parameter check at ss; the droop sink has left that
+  bin (finding 50).
 - Supply rejection (finding 31), the drawn VGA and detector opamp, and drive
   mode (findings 26 to 30), not built.
+
+loop_limit_cycle at ss_hot (0.12 % in the clean CI run of 2c58d80) and the
+gain-range margin (`make erramp-range` on 1be9c08) are met and have left
+signoff/pending.

@@ -58,12 +58,12 @@ which turns its odd transfer into a second harmonic, stays near 2 mV sigma.
 ## 2. Results
 
 The table below gives the figures of the clean run of `.ci/run` on commit
-49e8e34 (2026-12-23, a fresh clone with an empty HOME and a copy of shared/
+2c58d80 (2026-12-24, a fresh clone with an empty HOME and a copy of shared/
 beside it, 8 cores, the machine otherwise idle), over the corners tt (1.80 V,
 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot (ff,
 1.89 V, 105 C, low) and ss_hot (ss, 1.71 V, 105 C, low). `signoff run
-signoff/kosvane.toml` ended at SIGNOFF OPEN, with 35 of 37 spec items and 3
-of 3 faults passed; the two missed rows stand in signoff/pending.
+signoff/kosvane.toml` ended at SIGNOFF OPEN, with 37 of 38 spec items and 3
+of 3 faults passed; the missed row stands in signoff/pending.
 "Schematic, extracted" means the blocks' netlists in cells/ with estimated
 wire loads and pwl_exp extracted from its drawing (Magic, capacitance only);
 "schematic" means a block bench without pwl_exp. The run's own table,
@@ -71,56 +71,68 @@ build/signoff/kosvane/spec/table.md, holds every row.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | 142.5 to 157.5 mV | 153.78 mV | tt | schematic, extracted | met |
-| function | 135 to 165 mV | 152.45 to 154.28 mV | all four | schematic, extracted | met |
-| regulation | at most 1 dB | 0.032 dB | ss_hot | schematic, extracted | met |
+| function_tt | 142.5 to 157.5 mV | 153.84 mV | tt | schematic, extracted | met |
+| function | 135 to 165 mV | 153.03 to 154.11 mV | all four | schematic, extracted | met |
+| regulation | at most 1 dB | 0.014 dB | ss_hot | schematic, extracted | met |
 | vga_law_error | at most 1.5 dB | 0.64 dB | ss_hot | schematic, extracted | met |
 | vga_law_span | at least 26 dB | 34.6 dB | ff_hot | schematic, extracted | met |
-| mismatch_sigma | at most 7.5 mV | 3.94 mV | tt, 30 samples | schematic, extracted | met |
-| thd_40na | at most -36 dBc | -52.5 dBc | ss_cold | schematic, extracted | met |
-| thd_400na | at most -36 dBc | -39.7 dBc | ss_cold | schematic, extracted | met |
-| settle_high, settle_low, settle_ratio | 3 ms, 3 ms, 1.5 | 0.75 ms, 0.70 ms, 1.07 | tt | schematic, extracted | met |
+| mismatch_sigma | at most 7.5 mV | 2.52 mV | tt, 30 samples | schematic, extracted | met |
+| thd_40na | at most -36 dBc | -52.6 dBc | ss_cold | schematic, extracted | met |
+| thd_400na | at most -36 dBc | -39.8 dBc | ss_cold | schematic, extracted | met |
+| settle_high, settle_low, settle_ratio | 3 ms, 3 ms, 1.5 | 0.72 ms, 0.66 ms, 1.08 | tt | schematic, extracted | met |
 | power | at most 500 uW | 263 uW | tt | schematic, extracted | met |
 | tia_phase_margin | at least 55 deg | 69.9 deg | ss_hot | schematic | met |
-| detector_phase_margin | at least 45 deg | 87.8 deg | ss_cold | schematic | met |
-| loop_overshoot | at most 25 % | 16.4 % | ss_hot | schematic, extracted | met |
-| loop_limit_cycle | at most 1 % | 1.16 % | ss_hot (0.21 to 0.24 % elsewhere) | schematic, extracted | missed, pending |
+| detector_phase_margin | at least 45 deg | 88.0 deg | ff_hot | schematic | met |
+| loop_overshoot | at most 25 % | 14.7 % | ss_cold | schematic, extracted | met |
+| loop_limit_cycle | at most 1 % | 0.14 % | tt (0.10 to 0.14 % at the four corners) | schematic, extracted | met |
 | startup | at least 90 % | 97.6 % | ss_cold | schematic, extracted | met |
-| model_agreement | at most 3 % | 0.25 % | ff_hot (0.17 to 0.19 % elsewhere) | model, and schematic, extracted | met |
-| thd_400na_mismatch (own) | at most -36 dBc | -38.4 dBc at tt; -27.8 dBc at ss_cold (sample 3), 13 of 30 samples above | tt, ss_cold samples | schematic, extracted | missed at ss_cold, pending |
-| thd_40na_mismatch (own) | at most -36 dBc | -50.2 dBc at tt; -46.8 dBc at ss_cold | tt, ss_cold samples | schematic, extracted | met |
-| amplitude at 400, 120 and 40 nA under mismatch (own) | 135 to 165 mV | 145.4 to 163.5 mV | tt, ss_cold samples | schematic, extracted | met |
-| output_balance (own) | at most 1 % | 0.010 % | tt | schematic | met |
-| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.4 to 154.3 mV | all four | schematic, extracted | met |
-| recovery_ramp (own) | at most 3 ms | 1.79 ms | ss_hot | schematic, extracted | met |
-| recovery_no_input (own) | at most 3 ms | 2.78 ms | ff_hot | schematic, extracted | met |
-| recovery_up20 (own) | at most 3 ms | 2.17 ms | ss_hot | schematic, extracted | met |
-| recovery_up_high, recovery_up_low (own) | at most 3 ms | 1.98 ms, 2.05 ms | ss_hot | schematic, extracted | met |
-| thd_400na_ff_low_supply (own) | at most -36 dBc | -50.2 dBc | ff_hot at 1.71 V | schematic, extracted | met |
+| model_agreement | at most 3 % | 0.26 % | ff_hot (0.16 to 0.26 % at the four corners) | model, and schematic, extracted | met |
+| thd_400na_mismatch (own) | at most -36 dBc | -38.3 dBc at tt; -27.8 dBc at ss_cold (sample 3), 13 of 30 samples above | tt, ss_cold samples | schematic, extracted | missed at ss_cold, pending |
+| thd_40na_mismatch (own) | at most -36 dBc | -50.4 dBc at tt; -46.9 dBc at ss_cold | tt, ss_cold samples | schematic, extracted | met |
+| amplitude at 400, 120 and 40 nA under mismatch (own) | 135 to 165 mV | 145.8 to 161.4 mV | tt, ss_cold samples | schematic, extracted | met |
+| output_balance (own) | at most 1 % | 0.010 % | ss_hot | schematic | met |
+| thd_amplitude_400na, thd_amplitude_40na (own) | 135 to 165 mV | 152.8 to 154.1 mV | all four | schematic, extracted | met |
+| loop_recovery_40na (own) | at most 1.05 ms | 0.75 ms | ss_hot (0.65 ms at tt) | schematic, extracted | met |
+| recovery_ramp (own) | at most 3 ms | 1.52 ms | ss_cold | schematic, extracted | met |
+| recovery_no_input (own) | at most 3 ms | 1.71 ms | tt | schematic, extracted | met |
+| recovery_up20 (own) | at most 3 ms | 1.66 ms | tt | schematic, extracted | met |
+| recovery_up_high, recovery_up_low (own) | at most 3 ms | 1.50 ms, 1.44 ms | ss_cold, tt | schematic, extracted | met |
+| thd_400na_ff_low_supply (own) | at most -36 dBc | -50.0 dBc | ff_hot at 1.71 V | schematic, extracted | met |
 | reset_trip (own) | at most 1.6 V | 1.50 V | ss_hot | schematic | met |
 | release_dead_band (own) | 5 to 16 mV | 9.9 to 12.2 mV | all four | schematic | met |
-| release_dead_band_sigma (own) | at most 1.5 mV | 1.19 mV | tt, 30 samples | schematic | met |
+| release_dead_band_sigma (own) | at most 1.5 mV | 0.80 mV | tt, 30 samples | schematic | met |
 | band (own) | at most 1 dB | 0.19 dB | ss_hot | schematic, extracted | met |
 | outamp_gate_return (own) | at most 2 ms | 0.48 ms | ss_cold | schematic | met |
-| regulation_tight (stretch) | at most 0.5 dB | 0.032 dB | ss_hot | schematic, extracted | met |
-| drift (stretch) | at most 2 % | 0.73 % | tt | schematic, extracted | met |
+| regulation_tight (stretch) | at most 0.5 dB | 0.014 dB | ss_hot | schematic, extracted | met |
+| drift (stretch) | at most 2 % | 0.49 % | tt | schematic, extracted | met |
 
-outamp's input pair is now standard Vt at W 3.9 L 1.6 (6.2 um2 a device, 2 mV
-of offset sigma for the pair, against 10 mV for the lvt pair at W 1.3 L 0.5).
-Against the clean run of 940241a this moved the worst of 30 samples at ss_cold
-from -37.2 to -46.8 dBc at 40 nA, and at tt from -36.1 to -38.4 dBc at
-400 nA. THD at 400 nA under mismatch at ss_cold is still set by the VGA
-quad's pair offsets (13 of 30 samples above -36 dBc, against 14); the VGA
-prototypes that cut the quad's offset term and HD3 failed other rows and
-were not built (doc/notes/vga_quad_divider.md, doc/design_review.rst
-section 9, doc/corner_runs.rst section 14).
+The loop now has the same crossover at 40 nA at every corner. erramp's tail
+and the hold's droop sink were ratios of devices of unlike W and L, which at
+ss_hot gave the error amplifier 0.78 of tt's gm while the law needed 1.64
+times tt's control current per dB, and half of tt's droop; both are now made
+of unit devices in series or in parallel (doc/notes/loop_ss_hot.md). Against
+the clean run of 49e8e34, loop_limit_cycle at ss_hot fell from 1.16 to
+0.12 %, and the recovery from the 50 to 40 nA step there from 1.19 ms (1.68
+times tt's) to 0.75 ms (1.15 times). R1 fell from 30 to 24 kOhm and the
+clamp's replica from 1/16 to 1/14, so that the CL clamp, which had moved out
+of V(CL)'s reach at ff_hot and ss_hot, engages at every corner
+(doc/notes/clamp_out_of_reach.md); `make erramp-range` then met the gain-range
+margin at four corners, the loop needing at most 0.78 of the clamp's control
+current and 0.79 of the VGA's ipwl limit (doc/corner_runs.rst, section 15).
+The faster loop raised loop_overshoot at ss_cold, after the 318 to 400 nA
+step, from 1.2 to 14.7 %. THD at 400 nA under mismatch at ss_cold is still set
+by the VGA quad's pair offsets (13 of 30 samples above -36 dBc); the VGA
+prototypes that cut the quad's offset term are in
+doc/notes/vga_quad_divider.md.
 
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
-0.17 to 0.25 % of the channel's at 40, 120 and 400 nA at the four corners in
-the run of 49e8e34. The model's sweeps over 10 to 50 kHz and 40 to 400 nA, its
-spectra, noise and error budget are in doc/model_results.rst and
-doc/budget.rst, from `make model`.
+0.16 to 0.26 % of the channel's at 40, 120 and 400 nA at the four corners in
+the run of 2c58d80. The block runs write their figures into files of their
+own, so that no simulator note can cut them (doc/notes/model_gmin_stepping.md).
+The model's sweeps over 10 to 50 kHz and 40 to 400 nA at the four corners,
+its spectra, noise and error budget are in doc/model_results.rst and
+doc/budget.rst, from `make model` on commit 1be9c08.
 
 The drawn generator has its own configuration. `signoff run signoff/pwl_exp.toml`
 in the same run ended at SIGNOFF PASS: DRC in KLayout and Magic, LVS,
@@ -148,10 +160,10 @@ KLayout from the GDS (`make layout`).
 ![pwl_exp layout](doc/pwl_exp_layout.png)
 
 The open items stand in signoff/pending, each with its reason and best
-figure: the two rows that the run above missed, the gain-range margin (make
-erramp-range not run on these cells), reset after a supply dropout, the ramp
-hold's ratio, a model-bin question at ss, and the parts not built yet (supply
-rejection, the drawn VGA and detector opamp, drive mode).
+figure: the row that the run above missed (THD under mismatch at 400 nA at
+ss_cold), reset after a supply dropout, the ramp hold's ratio, a model-bin
+question at ss, and the parts not built yet (supply rejection, the drawn VGA
+and detector opamp, drive mode).
 
 ## 3. Use
 
@@ -165,40 +177,47 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 | `make model` | Runs the model's block runs at tt, ss_cold, ff_hot and ss_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
 | `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
-The clean run of `.ci/run` on commit 49e8e34 above took 24 min 33 s on 8
-cores and 167.7 CPU-minutes (user and system time of the whole run, from
+The clean run of `.ci/run` on commit 2c58d80 above took 26 min 10 s on 8
+cores and 179.5 CPU-minutes (user and system time of the whole run, from
 /usr/bin/time), inside CI's aim of 30 minutes and 200 CPU-minutes. `make
-test` took 1473 s of it; the spec check of signoff/kosvane.toml 1357 s and
-its faults 74 s; the checks of signoff/pwl_exp.toml add to 11 s. The table below gives each
+test` took 1569 s of it; the spec check of signoff/kosvane.toml 1455 s and
+its faults 74 s; the checks of signoff/pwl_exp.toml add to 12 s. The table below gives each
 bench of signoff/kosvane.toml in that run: its runs and the sum of their run
 times, each taken as the span of the file times in its run folder, which for
 single-threaded ngspice runs is close to their CPU time.
 
 | Bench | Runs | Run time, minutes |
 |---|---|---|
-| band | 4 | 17.9 |
+| band | 4 | 19.3 |
 | detector_stability | 4 | 0.0 |
-| drift | 1 | 1.8 |
-| loop | 4 | 7.2 |
-| loop_stability | 4 | 16.7 |
-| mismatch | 60 | 58.4 |
-| model | 4 | 17.9 |
+| drift | 1 | 1.5 |
+| loop | 4 | 7.5 |
+| loop_stability | 4 | 16.8 |
+| mismatch | 60 | 60.3 |
+| model | 4 | 19.5 |
 | outamp_balance | 4 | 0.0 |
-| outamp_dc | 4 | 1.5 |
-| recovery_input | 4 | 4.7 |
-| recovery_ramp | 4 | 3.7 |
-| recovery_up20 | 4 | 4.6 |
-| recovery_up6 | 4 | 10.6 |
-| release_threshold | 34 | 4.5 |
+| outamp_dc | 4 | 2.1 |
+| recovery_input | 4 | 5.7 |
+| recovery_ramp | 4 | 4.7 |
+| recovery_up20 | 4 | 5.8 |
+| recovery_up6 | 4 | 11.9 |
+| release_threshold | 34 | 6.8 |
 | reset_trip | 4 | 0.1 |
-| settle | 1 | 2.2 |
-| startup | 4 | 0.8 |
-| thd | 5 | 10.7 |
+| settle | 1 | 2.1 |
+| startup | 4 | 0.9 |
+| thd | 5 | 10.2 |
 | tia_stability | 4 | 0.0 |
-| vga_law | 4 | 2.0 |
-| all benches | 161 | 165.3 |
+| vga_law | 4 | 1.8 |
+| all benches | 161 | 177.1 |
 
-On a 2-core machine the same CPU time gives about 85 minutes, inside CI's
+An earlier clean run, on commit 21fb400, failed only because loop_limit_cycle
+passed under its pending row. It took 33 min 50 s and 234 CPU-minutes,
+release_threshold alone 16.1 minutes with its sweep in 0.2 mV steps; the
+sweep is now in 0.5 mV steps (within 0.16 mV of the finer sweep at four
+corners). The other benches of that run took 0 to 41 % longer than in the
+run of 2c58d80 on the same cells; the cause was not found.
+
+On a 2-core machine the same CPU time gives about 90 minutes, inside CI's
 limit of 120.
 
 The targets below run outside CI. Their results, failures included, are
@@ -256,7 +275,7 @@ The top cell `kosvane` (cells/kosvane.spice) has these ports, in this order.
 
 The loop is bounded in time from every state that a bench reaches: a 1 ms
 supply ramp, enable, a 20 dB upward step and the return of a missing input, each
-within 1.7 ms at every corner. The release of CH acts on upward steps of 2 dB
+within 1.72 ms at every corner. The release of CH acts on upward steps of 2 dB
 and more; in a run with the resonator retuned to 10 kHz (Q 10) the levels of
 2 dB steps at tt and ss_cold regulated within 0.3 % of each other. Once hold
 is inside the release's dead band only the droop lowers it, and the output
@@ -280,10 +299,10 @@ the TIA output at 10 kHz and 12 % at 56 kHz at tt (doc/notes/vcm_signal.md).
 The loop takes the gain change and no row moves; the model uses the TIA's
 transimpedance as simulated rather than Rf and Cf alone.
 
-The model's settling time of a 6 dB downward step, linearised, is 0.2 to
-0.4 ms, well below the settle bench's 0.75 ms at tt: the detector's held level
-falls only at its droop rate of about 30 mV/ms. With the droop as a slew the
-model gives 0.65 ms for both at tt.
+The model's settling time of a 6 dB downward step, linearised, is 0.17 to
+0.30 ms, well below the settle bench's 0.72 ms at tt: the detector's held
+level falls only at its droop rate of about 30 mV/ms. With the droop as a slew
+the model gives 0.60 ms for both at tt.
 
 The model's THD at 20 kHz, from the VGA's DC transfer and outamp's odd
 transfer, lies within 1 dB of the thd bench at 40 and 400 nA at tt and

@@ -73,3 +73,8 @@ project's row loop_recovery_40na holds it to 1.05 ms, 1.5 times tt's 0.70 ms
 in the run of 49e8e34. ss_cold's overshoot after the 318 to 400 nA step rose
 from 1.2 % to 5.8 % (limit 25 %): its gm_e fell with its tail from 84.6 to
 56 nA.
+
+With R1 then lowered to 24 kOhm for the clamp (doc/notes/clamp_out_of_reach.md),
+the clean CI run of 2c58d80 read loop_limit_cycle 0.10 to 0.14 % at the four
+corners (0.12 % at ss_hot), loop_recovery_40na 0.65 ms at tt and 0.75 ms at
+ss_hot (1.15 times), and loop_overshoot 14.7 % at ss_cold.

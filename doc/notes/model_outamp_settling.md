@@ -12,8 +12,8 @@ With the standard-Vt pair of this stage a mismatch sample starts with a few
 millivolts between the gates, and the 2 ms run ends while they still move,
 0.3 % in the gain.
 
-**Fix.** Not made in this stage: the block run needs a longer transient
-before its two windows, which also lengthens the model bench in CI. Until
-then doc/model_results.rst and doc/budget.rst stay those of `make model` on
-commit 3f51510, and the datasheet's table and plots use the model sweeps of
-706e3a2 without the mismatch budget.
+**Fix.** The outamp block run is 3 ms long. `make model` on commit 1be9c08
+(2026-12-23, CORES=7) then read all 30 samples of its mismatch step at tt
+(1144 s wall, 6883 s CPU), and its sweeps at the four corners (291 s wall,
+1016 s CPU); doc/model_results.rst and doc/budget.rst come from that run. The
+model bench of CI runs the longer block run too.
