@@ -2,8 +2,8 @@
 * erramp.spice: amplitude error integrator, V-to-I output and clamp
 * ---------------------------------------------------------------------------
 * A PMOS symmetric OTA, its pair in weak inversion, integrates vset - hold
-* on CL: gm_e about 0.6 uS on CL = 50 pF, an integrator constant gm_e/CL of
-* about 1.2e4 per second, DC gain about 1200. hold above vset lowers V(CL).
+* on CL: gm_e about 0.7 uS on CL = 50 pF at tt, an integrator constant
+* gm_e/CL of about 1.4e4 per second, DC gain about 1350 (model block runs). hold above vset lowers V(CL).
 * The tail is ib/32 through unit stacks, so gm_e goes as ib / (n Ut), as the
 * law's full scale goes as ib: the loop's crossover at 40 nA then moves only
 * with Ut and the resistor and capacitor corners. A single W 0.42 L 8.5 tail
@@ -70,9 +70,9 @@ XM7   n6   g    s    b sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMib  ib    ib    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * quarter of the diode, ib/4
 XMbn  pb    ib    vss  vss erramp_nseries4
-* PMOS diode, 0.5 uA
+* PMOS diode, ib/4
 XMbp  pb    pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA into the cascode bias stack
+* ib/4 into the cascode bias stack
 XMcp  vcas  pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * upper diode of the stack, lvt to keep vcas near 1 V
 XMk1  vcas  vcas  vk   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,7 +107,7 @@ XMen  cl    reset  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 * wide for a small Vds at 10 uA; regular Vt keeps low ictrl above V(CL) 0.3 V;
 * Vgs 0.61 V at 10 uA (nfet_01v8, tt, L 0.5, 0.5 uA/um)
 XMr   dr    cl    rs   vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* R1
+* R1, 24 kOhm: the clamp stays inside V(CL)'s swing at ss_hot
 XR1   rs    vss   vss  sky130_fd_pr__res_high_po w=1 l=72.9
 * cascode, lvt and wide for a small Vds
 XMc   ictrl vcas  dr   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
