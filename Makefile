@@ -69,7 +69,7 @@ CROSSING_BENCH   := tia_stability detector_stability pwl_law vga_law startup loo
 RANGE_BENCH      := range_10k range_20k range_50k clamp ipwl_limit
 TIMED            := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
-.PHONY: corners-top mismatch-corners erramp-range crossings model datasheet
+.PHONY: corners-top mismatch-corners erramp-range crossings ripple-carrier model datasheet
 
 # fixture and top cell with meters on ictrl and ipwl, and the commit run
 corners-top: layout venv
@@ -99,6 +99,10 @@ crossings: corners-top
 	$(TIMED) $(CORNERS_SIM) $(CROSSING_BENCH) --corner $(CROSSINGS) \
 	  --out build/corners_crossings -j $(CORES) || status=1; \
 	$(PYTHON) -m kosvane.corners crossings build/corners_crossings --corners $(CROSSINGS) || status=1; exit $$status
+
+# 50 mV of 19 kHz on vdd at 40 nA, beside the carrier, at the four corners
+ripple-carrier: layout venv
+	$(TIMED) $(CORNERS_SIM) ripple_carrier --corner $(RANGE_CORNERS) --out build/corners_ripple -j $(CORES)
 
 # model sweeps at the four corners and its mismatch budget at tt;
 # reads the mismatch bench's sigma from the last `make test`

@@ -1,11 +1,11 @@
-detector_stability: detector peak loop broken at the opamp's inverting input
+detector_stability: detector peak loop broken at the opamp's hold input
 * ---------------------------------------------------------------------------
 * detector_stability.sp: phase margin of the detector's tracking loop
 * ---------------------------------------------------------------------------
-* The opamp's input sits 75 mV above vss, so the loop settles with hold
-* near 75 mV and the follower carrying the droop sink's current, the
-* tracking operating point. The loop is broken for ac at the opamp's
-* inverting input, a gate: Lbreak closes it at dc, Cinject injects the test
+* sensep sits 75 mV above sensen, as at the peak of a regulated output, so
+* the loop settles with hold near 75 mV and the follower carrying the droop
+* sink's current, the tracking operating point with both pairs steered. The
+* loop is broken for ac at pair B's hold gate: Lbreak closes it at dc, Cinject injects the test
 * signal, and the loop gain is -v(hold)/v(fb). vset is at 75 mV, so the
 * release stays off and loads hold as in regulation.
 .include ../cells/detector.spice
@@ -13,10 +13,11 @@ detector_stability: detector peak loop broken at the opamp's inverting input
 Vdd   vdd 0 {vdd}
 Ib    vdd ib 2u
 Ven   reset 0 0
-Vsense sense 0 0.075
+Vsensep sensep 0 0.0375
+Vsensen sensen 0 -0.0375
 Vset  vset 0 0.075
 Xbias vdd 0 ib pbias nbias detector_bias
-Xop   vdd 0 sense fb pbias gate detector_opamp
+Xop   vdd 0 sensep sensen fb 0 pbias gate detector_opamp
 Xhold vdd 0 gate hold vset pbias nbias reset detector_hold
 Lbreak hold fb 1e12
 Cinject fb inject 1

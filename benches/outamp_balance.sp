@@ -3,8 +3,8 @@ outamp_balance: outamp with its real loads, outp against outn from 10 to 50 kHz
 * outamp_balance.sp: load balance of the two outputs
 * ---------------------------------------------------------------------------
 * outamp is driven differentially through the VGA's 300 kOhm loads and loaded
-* as in the channel: 2 pF and the wire on each side, the detector on outp and
-* the copy of its input network on outn. Prints balance_err_pct, the largest
+* as in the channel: 2 pF and the wire on each side and the detector across
+* both. Prints balance_err_pct, the largest
 * difference of |v(outp)| from |v(outn)| over 10 to 50 kHz, in percent.
 
 .include ../cells/outamp.spice
@@ -34,8 +34,7 @@ cop   outp 0    2p
 con   outn 0    2p
 cwp   outp 0    20f
 cwn   outn 0    20f
-Xdet  vdd  0    outp ibd detector_reset hold vset detector
-Xbal  outn balance 0 detector_input
+Xdet  vdd  0    outp outn ibd detector_reset hold vset detector
 
 .control
 set num_threads=1

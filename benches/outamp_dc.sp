@@ -4,8 +4,7 @@ outamp_dc: outamp gate DC after reset and after a DC step at its input
 * ---------------------------------------------------------------------------
 * outamp runs from the bias cell, which makes vcm, reset and its current
 * from en (100 ns edges at 1 us), and carries the channel's loads: 2 pF and
-* the wire on each side, the detector on outp and the copy of its input
-* network on outn. Each input is driven through the VGA's 300 kOhm load
+* the wire on each side and the detector across both. Each input is driven through the VGA's 300 kOhm load
 * from 1.4 V carrying 15 mV peak at 20 kHz, in antiphase; at 3 ms the DC of
 * inp steps up by 20 mV.
 *
@@ -49,8 +48,7 @@ X1       vdd 0 inp inn vcm igm_out reset outp outn outamp
 * loads as in the channel
 cop      outp  0     2p
 con      outn  0     2p
-Xdet     vdd 0 outp ib_det reset hold vset detector
-Xbal     outn balance 0 detector_input
+Xdet     vdd 0 outp outn ib_det reset hold vset detector
 vset     vset  0     75m
 
 * wire loads as in the top cell

@@ -25,7 +25,7 @@ let off_max = -1e9
 
 * the tails of tia, vga (both), outamp, detector and erramp, and the bias cell's
 * ibias mirror and constant-gm cell
-set tails = ( xtia.xamp.xmt1.msky130_fd_pr__nfet_01v8 xvga.xmta.msky130_fd_pr__nfet_01v8 xvga.xmtb.msky130_fd_pr__nfet_01v8 xoutamp.xmtail.msky130_fd_pr__nfet_01v8 xdetector.xop.xmt.msky130_fd_pr__pfet_01v8 xerramp.xmt.xm1.msky130_fd_pr__pfet_01v8 xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt xbias.xmg7.msky130_fd_pr__pfet_01v8_lvt )
+set tails = ( xtia.xamp.xmt1.msky130_fd_pr__nfet_01v8 xvga.xmta.msky130_fd_pr__nfet_01v8 xvga.xmtb.msky130_fd_pr__nfet_01v8 xoutamp.xmtail.msky130_fd_pr__nfet_01v8 xdetector.xop.xmta.msky130_fd_pr__pfet_01v8 xdetector.xop.xmtb.msky130_fd_pr__pfet_01v8 xerramp.xmt.xm1.msky130_fd_pr__pfet_01v8 xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt xbias.xmg7.msky130_fd_pr__pfet_01v8_lvt )
 foreach ramp 10e-6 1e-3
   alterparam tramp = $ramp
   reset

@@ -2,6 +2,90 @@
 * bias.spice: reference mirrors, constant-gm cell, vcm and enable
 * ---------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- unit stacks
+.subckt bias_nseries10 d g s b
+XM1   d    g    n1   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   n1   g    n2   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   n2   g    n3   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   n3   g    n4   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   n4   g    n5   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   n5   g    n6   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7   n6   g    n7   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8   n7   g    n8   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9   n8   g    n9   b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10  n9   g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_nseries10
+
+.subckt bias_nparallel10 d g s b
+XM1   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9   d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10  d    g    s    b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_nparallel10
+
+
+* ---------------------------------------------------------------- supply good
+* low is high while vdd is below the trip. The tap at 12/18 of vdd drives
+* XMT past its pull-up's current, about 0.14 uA, near 1.32 V at ff_hot,
+* 1.37 V at tt and 1.53 V at ss_hot; once vdd is good XMH shorts the top unit,
+* the tap moves to 12/17 and the falling trip is 0.94 of the rising one, 80
+* to 100 mV lower. The pull-up is a resistor so that it conducts from the
+* lowest vdd, before the ibias mirror does, and it stays on while running, so
+* a dip below the falling trip raises reset. 0.54 to 0.68 uA while running.
+.subckt bias_supply_good vdd vss en_b low
+* divider, eighteen 400 kOhm units, tap at 12/18 of vdd
+XRT1  vdd    tap1   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT2  tap1   tap2   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT3  tap2   tap3   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT4  tap3   tap4   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT5  tap4   tap5   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT6  tap5   tap    vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT7  tap    tap7   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT8  tap7   tap8   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT9  tap8   tap9   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT10 tap9   tap10  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT11 tap10  tap11  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT12 tap11  tap12  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT13 tap12  tap13  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT14 tap13  tap14  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT15 tap14  tap15  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT16 tap15  tap16  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT17 tap16  tap17  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRT18 tap17  vss    vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+* hysteresis: shorts XRT1 once vdd is good, tap to 12/17 of vdd
+XMH   tap1   low    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* level detector, three W 0.42 L 10 in series for the 0.14 uA trip current
+XMT1  supply_low tap mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2  mid1   tap    mid2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3  mid2   tap    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up switch, on while en is high
+XMU1  pull1  en_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up, twelve units
+XRU1  pull1  pull2  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU2  pull2  pull3  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU3  pull3  pull4  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU4  pull4  pull5  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU5  pull5  pull6  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU6  pull6  pull7  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU7  pull7  pull8  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU8  pull8  pull9  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU9  pull9  pull10 vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU10 pull10 pull11 vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU11 pull11 pull12 vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
+XRU12 pull12 supply_low vss sky130_fd_pr__res_high_po w=0.35 l=400.1
+* two inverters square the slow edge
+XIS1P good   supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIS1N good   supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIS2P low    good   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIS2N low    good   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bias_supply_good
+
 .subckt bias vdd vss ibias en vcm reset ib_tia ib_pwl ib_det ib_err igm_vga igm_out
 
 * ---------------------------------------------------------------- enable
@@ -25,7 +109,8 @@ XMD1  delay  pgate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as
 XCD   delay  vss    sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 * discharge while disabled, minimum size
 XMD2  delay  en_b   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds delay at vss while vdd is below its trip; L 1 keeps its leakage far below 80 nA
+* empties delay while vdd is below its trip, at power-up and in a dip while
+* running; L 1 keeps its leakage far below 80 nA
 XMD3  delay  delay_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * slow input ramp, so long devices keep the crowbar current small
 XID1P rstx   delay  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,58 +122,22 @@ XID3P reset  rsty   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XID3N reset  rsty   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- supply good
-* vdd is good once the tap, at 2/3 of vdd, drives XMT past the current of
-* its 1.6 MOhm pull-up, about 0.45 uA. A long narrow device at that current
-* sits near its zero-temperature-coefficient point (Vgs 0.84 to 0.93 V over
-* process and -40 to 105 C, against 0.44 to 0.61 V in weak inversion), so the
-* trip is 1.29 V at ff_hot, 1.34 V at tt and 1.40 V at ss_cold. The pull-up
-* resistor adds its own spread: 1.50 V at ss, -40 C with resistors low. It
-* is a resistor so that it conducts from the lowest vdd, before the ibias
-* mirror and XMD1 do. It runs only while en and reset are high; once reset
-* has fallen the divider is the only DC path, and a later dip of vdd does not
-* raise reset again.
-* tap at 2/3 of vdd, nine 400 kOhm units for ratio matching, 0.5 uA
-XRT1  vdd    tap1   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT2  tap1   tap2   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT3  tap2   tap    vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT4  tap    tap4   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT5  tap4   tap5   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT6  tap5   tap6   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT7  tap6   tap7   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT8  tap7   tap8   vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRT9  tap8   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-* level detector; L 10 puts 0.45 uA near the zero-temperature-coefficient point
-XMT   supply_low tap vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pull-up switches, on while en is high and while reset is high, minimum size
-XMU1  pull1  en_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2  pull2  rsty   pull1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up, four units of the divider
-XRU1  pull2  pull3  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRU2  pull3  pull4  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRU3  pull4  pull5  vss   sky130_fd_pr__res_high_po w=0.35 l=400.1
-XRU4  pull5  supply_low vss sky130_fd_pr__res_high_po w=0.35 l=400.1
-* two inverters square the slow edge; long devices keep the crowbar current small
-XIS1P supply_good supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIS1N supply_good supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIS2P delay_hold supply_good vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIS2N delay_hold supply_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* delay_hold is high while vdd is below the trip, also while running
+Xgood vdd vss en_b delay_hold bias_supply_good
 
 * ---------------------------------------------------------------- supply ramp
 * The trip alone leaves most of a 1 ms ramp after reset at ff_hot and tt, and
 * the outputs rising with vdd charged CH through Cd. While reset is high, a
 * rising vdd therefore also holds delay: XCRR passes C dvdd/dt into the diode
-* XMRR, and XMRK, of a hundred times its W/L, sinks it multiplied. Their L
-* differ, so the copy carries only 15 to 50 times the diode's current over
-* process and temperature, and it outsinks XMD1's 80 nA above about 1.2 to
-* 2 V/ms, short of a 1 ms ramp at sf and -40 C. reset falls 95 to 115 us
-* after a 10 us ramp ends. Once reset has fallen XMRW is off, so supply
-* ripple cannot reach delay.
+* XMRR, and XMRK, ten units in parallel against XMRR's ten in series, sinks
+* a hundred times it; it outsinks XMD1's 80 nA above about 0.4 V/ms. Once
+* reset has fallen XMRW is off, so supply ripple cannot reach delay.
 * 2 pF
 XCRR  vdd    ramp   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* diode, weak inversion at a few nA
-XMRR  ramp   ramp   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 100 times XMRR's W/L
-XMRK  ramp_sink ramp vss  vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* diode, ten W 1 L 4 units in series, weak inversion at a few nA
+XMRR  ramp   ramp   vss   vss bias_nseries10
+* ten units in parallel, 100 times XMRR
+XMRK  ramp_sink ramp vss  vss bias_nparallel10
 * on while reset is high, minimum W
 XMRW  delay  rstx   ramp_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -150,8 +199,8 @@ XMP4  ib_err gp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.725 as=
 * gn rises, XMS2 holds kick near 5 mV and XMS0 is off. Without XMS0 the cell
 * stays at zero current at tt and ss_cold.
 * weak pull-up, two L 20 in series (the longest bin), 0.27 uA tt
-XMS1  kick   en_b   kmid  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS4  kmid   en_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1  kick   en_b   kmid  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS4  kmid   en_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sinks many times the pull-up at the running gn
 XMS2  kick   gn     vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off clamp, minimum size
@@ -168,15 +217,31 @@ XMS0  gp     kick   gn    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 * ten 200 kOhm units for ratio matching, 0.9 uA
 XRV1  vdd    vcm1   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV2  vcm1   vcm2   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-XRV3  vcm2   vcm    vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-XRV4  vcm    vcm4   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+XRV3  vcm2   vcm_tap vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
+XRV4  vcm_tap vcm4  vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV5  vcm4   vcm5   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV6  vcm5   vcm6   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV7  vcm6   vcm7   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV8  vcm7   vcm8   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV9  vcm8   vcm9   vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
 XRV10 vcm9   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=200.05
-* 3 pF bypass, 1.4 us with the 480 kOhm source
-XCV   vcm    vss    sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+* vcm is the TIA's and so the sensor electrode's DC, and supply ripple on it
+* drives current through the sensor's capacitance and motional arm. 16 MOhm
+* and 60 pF put the corner near 170 Hz; XMQB shorts the resistor while reset
+* is high, so vcm follows the divider at enable and after a dip.
+XRQ1  vcm_tap vcm_mid vss sky130_fd_pr__res_high_po w=0.35 l=8615
+XRQ2  vcm_mid vcm   vss   sky130_fd_pr__res_high_po w=0.35 l=8615
+* bypass, on while rsty is low
+XMQB  vcm    rsty   vcm_tap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 60 pF of gate, nine units, inverted at vcm of 1.2 V and above
+XCQ1  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ2  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ3  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ4  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ5  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ6  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ7  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ8  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCQ9  vss    vcm    vss   vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends bias

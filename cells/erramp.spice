@@ -22,26 +22,39 @@
 * bounds V(CL) just above the control current that the loop needs.
 
 * ---------------------------------------------------------------- mirror stacks
-* Each mirror device is a stack of six W 1 L 15 devices (L 90 in all) in
-* moderate inversion (Vgs 0.72 V at 34 nA, tt). A mirror's Vt error reaches
-* the input scaled by its gm/ID over the pair's; in weak inversion it passed
-* in full and the mirrors gave 2.3 mV sigma of input offset, now 0.8 mV.
+* Each mirror device is a stack of twelve W 2 L 15 devices (W/L 1/90, 360 um2)
+* in moderate inversion (Vgs 0.72 V at 34 nA, tt). A mirror's Vt error
+* reaches the input scaled by its gm/ID over the pair's, 0.62 mV per mV for
+* the NMOS stacks and 0.36 for the PMOS ones at tt; in weak inversion it
+* passed in full.
 .subckt erramp_nstack d g s
-XM1   d    g    n1   s  sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2   n1   g    n2   s  sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3   n2   g    n3   s  sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4   n3   g    n4   s  sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5   n4   g    n5   s  sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6   n5   g    s    s  sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1   d    g    n1   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   n1   g    n2   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3   n2   g    n3   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4   n3   g    n4   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5   n4   g    n5   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6   n5   g    n6   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7   n6   g    n7   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8   n7   g    n8   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9   n8   g    n9   s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10  n9   g    n10  s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM11  n10  g    n11  s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12  n11  g    s    s  sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends erramp_nstack
 
 .subckt erramp_pstack d g s
-XM1   d    g    n1   s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2   n1   g    n2   s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3   n2   g    n3   s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4   n3   g    n4   s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5   n4   g    n5   s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6   n5   g    s    s  sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1   d    g    n1   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   n1   g    n2   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3   n2   g    n3   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4   n3   g    n4   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5   n4   g    n5   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6   n5   g    n6   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7   n6   g    n7   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8   n7   g    n8   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9   n8   g    n9   s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10  n9   g    n10  s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM11  n10  g    n11  s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12  n11  g    s    s  sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends erramp_pstack
 
 * four XMib units and seven XMbp units in series, for ratios that hold
@@ -82,10 +95,12 @@ XMk2  vk    vk    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 XMt   tail  pb    vdd  vdd erramp_pseries7
 
 * transconductor
-* weak inversion; 128 um2 for 0.8 mV pair offset
-XM1   da    vset  tail vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* body on the tail: with it at vdd, body effect put a tenth of the supply
+* ripple on the tail and, through Cgs, onto hold
+* weak inversion; 512 um2 for 0.37 mV pair offset
+XM1   da    vset  tail tail sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * matched to XM1
-XM2   db    hold  tail vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2   db    hold  tail tail sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * vset side diode
 XM3   da    da    vss  erramp_nstack
 * hold side diode

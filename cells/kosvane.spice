@@ -17,12 +17,9 @@ xvga      vdd vss tia_out vcm ipwl igm_vga vga_outp vga_outn                   v
 xoutamp   vdd vss vga_outp vga_outn vcm igm_out reset outp outn                outamp
 
 * amplitude loop
-xdetector vdd vss outp ib_det reset hold vset                                  detector
+xdetector vdd vss outp outn ib_det reset hold vset                             detector
 xerramp   vdd vss vset hold ib_err reset ictrl                                 erramp
 xpwl      vdd vss ictrl ib_pwl ipwl                                            pwl_exp
-
-* copy of the detector's input network, so outn carries the load of outp
-xbalance  outn balance vss                                                     detector_input
 
 * wire loads
 cw_vcm      vcm      vss 50f

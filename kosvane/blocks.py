@@ -24,11 +24,11 @@ from kosvane.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 VSET = 0.075
-DETECTOR_REFERENCE_AMPLITUDE = 0.077
+DETECTOR_REFERENCE_AMPLITUDE = 0.154
 # ipwl sink of each outamp setting (benches/model/outamp.sp)
 OUTAMP_SINKS = (0.7e-6, 2.5e-6, 6.5e-6)
 # frequency and source amplitude of each detector run (benches/model/detector.sp)
-DETECTOR_RUNS = ((20e3, 0.070), (20e3, 0.078), (20e3, 0.086), (10e3, 0.078), (50e3, 0.078))
+DETECTOR_RUNS = ((20e3, 0.140), (20e3, 0.156), (20e3, 0.172), (10e3, 0.156), (50e3, 0.156))
 SETTLED = 1e-3
 # a step of the ipwl sink that moves ipwl by less than this has met the VGA's limit
 LIMIT_STEP = 1e-3
@@ -208,13 +208,13 @@ def _third_order(data, frequency, cycles):
 
 
 def _fit_network(frequency, ratio):
-    """Divider and corner of Cd against Rd and the input capacitance, from |sense / in|."""
+    """Differential divider and corner of the input networks, from |(sensep - sensen) / (inp - inn)|."""
     def residual(logs):
         divider, corner = np.exp(logs)
         shape = (frequency / corner) / np.hypot(1.0, frequency / corner)
         return np.log(divider * shape) - np.log(ratio)
 
-    fit = optimize.least_squares(residual, np.log([0.99, 1.3e3]))
+    fit = optimize.least_squares(residual, np.log([0.5, 1e3]))
     divider, corner = np.exp(fit.x)
     return float(divider), float(corner), float(np.max(np.abs(residual(fit.x))))
 

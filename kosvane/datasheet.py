@@ -239,6 +239,39 @@ def mismatch(signoff, path, run):
     return _save(figure, path)
 
 
+RIPPLE_LABELS = (("100", 100.0), ("1k", 1e3), ("10k", 10e3), ("100k", 100e3))
+
+
+def supply(signoff, path, run):
+    """Supply ripple rows against ripple frequency at each corner, and the dips at tt."""
+    spec = Path(signoff) / "spec"
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        found = _figures(spec / "supply_ripple" / corner / "post.log")
+        frequencies = [frequency / 1e3 for _, frequency in RIPPLE_LABELS]
+        left.plot(frequencies, [found[f"mean_err_{label}_pct"] for label, _ in RIPPLE_LABELS], "o-",
+                  color=COLOURS[corner], label=f"{corner}, mean")
+        left.plot(frequencies, [found[f"envelope_{label}_pct"] for label, _ in RIPPLE_LABELS], "s--",
+                  color=COLOURS[corner], label=f"{corner}, peak to peak")
+    left.axhline(2, color="gray", linestyle=":")
+    left.set_xscale("log")
+    left.set_xlabel("ripple frequency (kHz), 50 mV peak")
+    left.set_ylabel("amplitude error (%)")
+    left.set_title("supply_ripple bench, 120 nA", fontsize=8)
+    left.legend(fontsize=5, ncol=2)
+    time, envelope, data = _envelope(spec / "supply_dip" / "tt", "supply_dip.txt", ["vout", "supply", "reset"])
+    right.plot(time, envelope, color="tab:blue", label="output amplitude (mV)")
+    right.plot(data["t"] * 1e3, data["supply"] * 100, color="gray", linewidth=0.6, label="vdd (V x 100)")
+    right.set_xlabel("time (ms)")
+    right.set_ylim(0, 200)
+    right.set_title("supply_dip bench, tt: 1 ms ramp, dips, 10 ms ramp", fontsize=8)
+    right.legend(fontsize=6, loc="lower right")
+    for axes in (left, right):
+        axes.grid(True, linewidth=0.3)
+    _stamp(right, run)
+    return _save(figure, path)
+
+
 # ---------------------------------------------------------------- characteristics
 def _rows():
     rows = []
@@ -354,6 +387,7 @@ def main(argv=None):
             thd(args.signoff, records, values, doc / "thd.png", stamp),
             settling(args.signoff, doc / "settling.png", stamp),
             mismatch(args.signoff, doc / "mismatch.png", stamp),
+            supply(args.signoff, doc / "supply.png", stamp),
         ]
         table = doc / "characteristics.rst"
         table.write_text(characteristics(values, args.run))

@@ -30,6 +30,20 @@ REGULATED_BAND = (0.135, 0.165)
 BAND_FREQUENCIES = {"10k": 10e3, "50k": 50e3}
 BAND_LEVELS = (40, 120, 400)
 BAND_REFERENCE = ("20k", 20e3, 120)
+# supply_ripple.sp: label, ripple frequency, measured window (the clean one first)
+RIPPLE_PEAK = 0.05
+RIPPLE_WINDOWS = (("clean", 0.0, 2.5e-3, 3.5e-3), ("100k", 100e3, 3.7e-3, 4.0e-3),
+                  ("10k", 10e3, 4.4e-3, 5.0e-3), ("1k", 1e3, 6.0e-3, 7.0e-3),
+                  ("100", 100.0, 8.5e-3, 18.5e-3))
+RESET_QUIET_AFTER = 0.5e-3
+# ripple_carrier.sp: clean window, and the window with 19 kHz on vdd
+CARRIER_RIPPLE = (19e3, (3.0e-3, 4.0e-3), (5.0e-3, 7.0e-3))
+# supply_dip.sp: event, start of the disturbance, end of its segment, lowest vdd allowed
+DIP_EVENTS = (("ramp", 0.0, 5.0e-3, (0.0, 0.05)), ("dip_zero", 5.0e-3, 9.2e-3, (0.0, 0.05)),
+              ("dip_low", 9.2e-3, 13.3e-3, (1.15, 1.25)), ("ramp_slow", 13.3e-3, 27.5e-3, (0.0, 0.05)))
+LOGIC_VALID = 0.9
+# reset_trip.sp: ramps of vdd, each with one trip of the given direction (True: rising)
+TRIP_RAMPS = ((0.0, 6e-3, True), (6e-3, 12e-3, False), (12e-3, 17e-3, True))
 
 
 class MeasureError(ValueError):
@@ -107,6 +121,45 @@ def cycle_amplitudes(time, value, frequency, start, stop):
 def amplitude(time, value, frequency, start, stop):
     """Mean per-cycle amplitude over the whole cycles from start to stop."""
     return float(np.mean(cycle_amplitudes(time, value, frequency, start, stop)[1]))
+
+
+def carrier_amplitudes(time, value, frequency, start, stop):
+    """Amplitude of the carrier in each whole cycle, by a one-cycle Fourier sum.
+
+    A tone at a whole multiple of the carrier leaves it unchanged, so an added
+    supply tone at 100 kHz is not read as an envelope change.
+    """
+    period = 1.0 / frequency
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s holds no whole cycle")
+    _check_span(time, start, start + count * period)
+    amplitudes = []
+    for cycle in range(count):
+        grid = start + cycle * period + np.arange(SAMPLES_PER_CYCLE) * period / SAMPLES_PER_CYCLE
+        samples = np.interp(grid, time, value)
+        amplitudes.append(abs(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))))
+    return np.array(amplitudes)
+
+
+def tone_amplitude(time, value, frequency, start, stop, points=20000):
+    """Peak amplitude of one tone over the window, which should hold whole periods of it."""
+    _check_span(time, start, stop)
+    grid = np.linspace(start, stop, points, endpoint=False)
+    samples = np.interp(grid, time, value)
+    return float(abs(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))))
+
+
+def logic_edges(time, value, supply, start, stop):
+    """Levels and edges of a logic signal read at half the supply, where the supply is above LOGIC_VALID.
+
+    Returns the first and last level and the number of changes between valid samples.
+    """
+    inside = (time >= start) & (time <= stop) & (supply >= LOGIC_VALID)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no valid logic level from {start:.6g} to {stop:.6g} s")
+    high = value[inside] > supply[inside] / 2
+    return bool(high[0]), bool(high[-1]), int(np.count_nonzero(np.diff(high.astype(int)))), bool(high.any())
 
 
 def thd_dbc(time, value, frequency, start, cycles, harmonics=range(2, 10)):
@@ -301,18 +354,6 @@ def bench_settle(folder, frequency):
     return {"t_high_ms": high * 1e3, "t_low_ms": low * 1e3, "ratio": ratio(high, low)}
 
 
-def bench_recovery_ramp(folder, frequency):
-    data = read_wrdata(folder / "recovery_ramp.txt", ["vout", "level", "supply"])
-    supply = data["supply"]
-    final = supply[-1]
-    if final <= 0 or supply[0] > 0.5 * final:
-        raise MeasureError("no supply ramp in the run")
-    ramp_end = float(data["t"][np.argmax(supply >= final - 1e-3)])
-    settled, amplitude_end = _settling_from(data, frequency, ramp_end, data["t"][-1])
-    _regulated(amplitude_end, "supply ramp")
-    return {"t_ramp_ms": settled * 1e3}
-
-
 def bench_recovery_input(folder, frequency):
     data = read_wrdata(folder / "recovery_input.txt", ["vout", "level"])
     runs = segments(data["t"], data["level"])
@@ -435,6 +476,111 @@ def bench_band(folder, frequency):
     return figures
 
 
+def bench_supply_ripple(folder, frequency):
+    data = read_wrdata(folder / "supply_ripple.txt", ["vout", "supply", "reset"])
+    time, vout, supply = data["t"], data["vout"], data["supply"]
+    figures = {}
+    clean = None
+    means, envelopes = [], []
+    for label, ripple, start, stop in RIPPLE_WINDOWS:
+        values = carrier_amplitudes(time, vout, frequency, start, stop)
+        mean = float(values.mean())
+        if ripple == 0:
+            clean = _regulated(mean, "clean supply")
+            figures["out_clean_mv"] = mean * 1e3
+            continue
+        found = tone_amplitude(time, supply, ripple, start, stop)
+        if abs(found - RIPPLE_PEAK) > 0.1 * RIPPLE_PEAK:
+            raise MeasureError(f"{label}: {found * 1e3:.3g} mV of ripple on the supply, "
+                               f"expected {RIPPLE_PEAK * 1e3:g} mV at {ripple:g} Hz")
+        means.append(abs(mean / clean - 1) * 100)
+        envelopes.append((values.max() - values.min()) / clean * 100)
+        figures[f"mean_err_{label}_pct"] = means[-1]
+        figures[f"envelope_{label}_pct"] = envelopes[-1]
+        figures[f"tone_{label}_mv"] = tone_amplitude(time, vout, ripple, start, stop) * 1e3
+    _, last, edges, _ = logic_edges(time, data["reset"], supply, RESET_QUIET_AFTER, time[-1])
+    figures["mean_err_pct"] = max(means)
+    figures["envelope_pct"] = max(envelopes)
+    figures["reset_edges"] = edges + (1 if last else 0)
+    return figures
+
+
+def bench_ripple_carrier(folder, frequency):
+    data = read_wrdata(folder / "ripple_carrier.txt", ["vout", "supply"])
+    ripple, clean_window, window = CARRIER_RIPPLE
+    clean = _regulated(float(carrier_amplitudes(data["t"], data["vout"], frequency, *clean_window).mean()),
+                       "clean supply")
+    found = tone_amplitude(data["t"], data["supply"], ripple, *window, points=40000)
+    if abs(found - RIPPLE_PEAK) > 0.1 * RIPPLE_PEAK:
+        raise MeasureError(f"{found * 1e3:.3g} mV of {ripple:g} Hz on the supply, expected {RIPPLE_PEAK * 1e3:g} mV")
+    values = carrier_amplitudes(data["t"], data["vout"], frequency, *window)
+    return {"out_clean_mv": clean * 1e3, "mean_err_pct": abs(values.mean() / clean - 1) * 100,
+            "envelope_pct": (values.max() - values.min()) / clean * 100}
+
+
+def _dip_return(time, supply, start, stop, depth):
+    """End of the disturbance: vdd back within 1 mV of its final value after its lowest point."""
+    nominal = float(supply[-1])
+    inside = (time >= start) & (time <= stop)
+    lowest = int(np.argmin(np.where(inside, supply, np.inf)))
+    low, high = depth
+    if not low <= supply[lowest] <= high:
+        raise MeasureError(f"vdd falls to {supply[lowest]:.3g} V after {start:.6g} s, "
+                           f"expected {low:g} to {high:g} V")
+    back = np.nonzero((time > time[lowest]) & (supply >= nominal - 1e-3))[0]
+    if not len(back) or time[back[0]] > stop:
+        raise MeasureError(f"vdd does not return after {start:.6g} s")
+    return float(time[back[0]])
+
+
+def bench_supply_dip(folder, frequency):
+    data = read_wrdata(folder / "supply_dip.txt", ["vout", "supply", "reset"])
+    time, supply = data["t"], data["supply"]
+    figures = {}
+    extra = 0
+    missed = 0
+    for name, start, stop, depth in DIP_EVENTS:
+        back = _dip_return(time, supply, start, stop, depth)
+        settled, final = _settling_from(data, frequency, back, stop)
+        _regulated(final, name)
+        figures[f"t_{name}_ms"] = settled * 1e3
+        first, last, edges, asserted = logic_edges(time, data["reset"], supply, start, stop)
+        if not asserted:
+            missed += 1
+        expected = 1 if first else 2
+        extra += abs(edges - expected) + (1 if last else 0)
+    figures["reset_missed"] = missed
+    figures["reset_extra_edges"] = extra
+    return figures
+
+
+def bench_reset_trip(folder, frequency):
+    """Trips of the supply-good detector on the slow up, down and up ramp of reset_trip.sp."""
+    data = read_wrdata(folder / "reset_trip.txt", ["supply", "reset", "good", "current"])
+    time, supply, good = data["t"], data["supply"], data["good"]
+    valid = supply >= LOGIC_VALID
+    high = good > supply / 2
+    edges = np.nonzero(valid[1:] & valid[:-1] & (high[1:] != high[:-1]))[0]
+    trips = []
+    for start, stop, rising in TRIP_RAMPS:
+        found = [index for index in edges if start <= time[index] < stop and high[index + 1] == rising]
+        if not found:
+            raise MeasureError(f"no {'rising' if rising else 'falling'} trip from {start:.6g} to {stop:.6g} s")
+        trips.append(float(supply[found[0]]))
+    released = np.nonzero(valid[1:] & (data["reset"][1:] < supply[1:] / 2)
+                          & (data["reset"][:-1] >= supply[:-1] / 2))[0]
+    if not len(released):
+        raise MeasureError("reset never falls")
+    running = (time > time[edges[0]] + 0.2e-3) & (time < TRIP_RAMPS[1][0]) & (supply >= supply.max() - 0.02)
+    if np.count_nonzero(running) < 2:
+        raise MeasureError("no running window at the full supply")
+    return {"trip_v": trips[0], "trip_fall_v": trips[1], "trip_again_v": trips[2],
+            "hysteresis_mv": (min(trips[0], trips[2]) - trips[1]) * 1e3,
+            "good_extra_edges": len(edges) - len(TRIP_RAMPS),
+            "release_v": float(supply[released[0] + 1]),
+            "supply_good_ua": float(np.max(np.abs(data["current"][running]))) * 1e6}
+
+
 BENCHES = {
     "loop": bench_loop,
     "thd": bench_thd,
@@ -442,11 +588,14 @@ BENCHES = {
     "mismatch": bench_mismatch,
     "loop_stability": bench_loop_stability,
     "drift": bench_drift,
-    "recovery_ramp": bench_recovery_ramp,
     "recovery_input": bench_recovery_input,
     "recovery_up20": bench_recovery_up20,
     "recovery_up6": bench_recovery_up6,
     "band": bench_band,
+    "supply_ripple": bench_supply_ripple,
+    "supply_dip": bench_supply_dip,
+    "reset_trip": bench_reset_trip,
+    "ripple_carrier": bench_ripple_carrier,
 }
 
 

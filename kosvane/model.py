@@ -206,21 +206,21 @@ class Outamp:
 # ---------------------------------------------------------------- detector
 @dataclass(frozen=True)
 class Detector:
-    """Input network Cd against Rd and its input capacitance, peak follower, droop.
+    """Input networks Cd, Cx and Rd on outp and outn, peak follower of their difference, droop.
 
     The held level peaks once a cycle and droops to the next peak; its cycle
     mean lies mean_to_peak below the peak. That drop is measured at each
     frequency: the sink's current and the charging part of the cycle both
     change with the level and the period, so it does not scale as 1/f.
     """
-    divider: float              # Cd / (Cd + Cin)
-    corner: float               # 1 / (2 pi Rd (Cd + Cin)), Hz
+    divider: float              # Cd / (Cd + 2 Cx + Cin), differential
+    corner: float               # 1 / (2 pi Rd (Cd + 2 Cx + Cin)), Hz
     droop_rate: float           # fall of the held level between peaks, V/s
     frequencies: tuple
     offsets: tuple              # peak held below the divided peak, at each frequency
     mean_to_peak: tuple         # held cycle mean below the held peak, at each frequency
     offset_slope: float = 0.0   # change of the offset per volt of input amplitude
-    offset_amplitude: float = 0.077
+    offset_amplitude: float = 0.154
 
     def network(self, frequency):
         ratio = frequency / self.corner
@@ -246,7 +246,7 @@ class Detector:
         return self.network(frequency) * amplitude - self.offset(frequency, amplitude)
 
     def mean(self, amplitude, frequency):
-        """Cycle mean of the held level for an outp amplitude."""
+        """Cycle mean of the held level for a differential output amplitude."""
         return self.peak(amplitude, frequency) - self.mean_below_peak(frequency)
 
 
@@ -300,7 +300,7 @@ class Channel:
     def error(self, level, frequency, control):
         """Held cycle mean less what erramp needs; rises with ictrl."""
         amplitude, ipwl, _ = self.chain(level, frequency, control)
-        held = self.detector.mean(self.outamp.share(ipwl) * amplitude, frequency)
+        held = self.detector.mean(amplitude, frequency)
         return held - self.erramp.hold_needed(self.vset, control)
 
     def regulate(self, level, frequency):
@@ -315,7 +315,7 @@ class Channel:
             control = 0.0 if low >= 0 else self.control_max
             regulated = False
         amplitude, ipwl, tia_amplitude = self.chain(level, frequency, control)
-        held = self.detector.mean(self.outamp.share(ipwl) * amplitude, frequency)
+        held = self.detector.mean(amplitude, frequency)
         return OperatingPoint(level, frequency, control, ipwl, amplitude, tia_amplitude, held, regulated)
 
     def time_constant(self, level, frequency, step=1e-8):
@@ -354,14 +354,13 @@ class Channel:
         point = self.regulate(old, frequency)
         control = point.control
         detector = self.detector
-        held = detector.peak(self.outamp.share(point.ipwl) * point.amplitude, frequency)
+        held = detector.peak(point.amplitude, frequency)
         below = point.hold - held
         period = 1.0 / frequency
         times, amplitudes = [], []
         for cycle in range(int(round(duration * frequency))):
             amplitude, ipwl, _ = self.chain(new, frequency, control)
-            outp = self.outamp.share(ipwl) * amplitude
-            held = max(detector.peak(outp, frequency), held - detector.droop(frequency))
+            held = max(detector.peak(amplitude, frequency), held - detector.droop(frequency))
             mean = held + below
             control += period * self.erramp.integrator / self.erramp.resistance * (
                 self.erramp.hold_needed(self.vset, control) - mean)

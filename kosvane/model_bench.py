@@ -96,10 +96,8 @@ def parameters(channel):
 
 
 def mismatch(corner):
-    """Offsets of detector and erramp and outp's share, for one mismatch sample."""
+    """Offsets of detector and erramp, for one mismatch sample."""
     try:
-        blocks.run("outamp", corner)
-        outamp = blocks.read_outamp(corner.folder)
         blocks.run("detector", corner)
         detector = blocks.read_detector(corner.folder)
         blocks.run("erramp", corner)
@@ -110,7 +108,6 @@ def mismatch(corner):
     figures = {
         "detector_offset_mv": detector.offset(FREQUENCY, blocks.DETECTOR_REFERENCE_AMPLITUDE) * 1e3,
         "erramp_offset_mv": erramp.offset * 1e3,
-        "outamp_share": outamp.share(2.5e-6),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -126,7 +123,7 @@ def main(argv=None):
                         help="block runs and model figures, no channel run")
     parser.add_argument("--record", help="write the model's sweeps as JSON to this file in the run folder")
     parser.add_argument("--mismatch", action="store_true",
-                        help="only the blocks that mismatch moves: their offsets and outp share")
+                        help="only the blocks whose offsets mismatch moves")
     args = parser.parse_args(argv)
     if not (args.dir and args.header and args.netlist):
         print("model_bench: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)

@@ -30,7 +30,7 @@ LEVELS = (40e-9, 60e-9, 80e-9, 120e-9, 160e-9, 200e-9, 280e-9, 400e-9)
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 SPECTRUM_LEVELS = (40e-9, 400e-9)
 REFERENCE = (120e-9, 20e3)
-MISMATCH_FIGURES = ("detector_offset_mv", "erramp_offset_mv", "outamp_share")
+MISMATCH_FIGURES = ("detector_offset_mv", "erramp_offset_mv")
 
 
 # ---------------------------------------------------------------- records
@@ -43,19 +43,17 @@ def budget(channel):
     level, frequency = REFERENCE
     point = channel.regulate(level, frequency)
     detector, erramp = channel.detector, channel.erramp
-    share = channel.outamp.share(point.ipwl)
-    outp = share * point.amplitude
+    amplitude = point.amplitude
     terms = {
-        "detector divider Cd / (Cd + Cin)": (1 / detector.divider - 1) * 100,
+        "detector divider Cd / (Cd + 2 Cx + Cin) against 1/2": (0.5 / detector.divider - 1) * 100,
         "detector high-pass Rd Cd": (math.hypot(1, detector.corner / frequency) - 1) * 100,
         "detector droop, mean below peak": detector.mean_below_peak(frequency)
-                                           / (detector.network(frequency) * outp) * 100,
-        "detector offset and peak loss": detector.offset(frequency, outp)
-                                         / (detector.network(frequency) * outp) * 100,
+                                           / (detector.network(frequency) * amplitude) * 100,
+        "detector offset and peak loss": detector.offset(frequency, amplitude)
+                                         / (detector.network(frequency) * amplitude) * 100,
         "erramp offset": erramp.offset / channel.vset * 100,
         "erramp static error at 120 nA": -erramp.resistance * (point.control - erramp.reference_control)
                                          / erramp.dc_gain / channel.vset * 100,
-        "outp share of the differential output": (0.5 / share - 1) * 100,
     }
     return {"terms": terms, "amplitude_mv": point.amplitude * 1e3,
             "departure_pct": (point.amplitude / (2 * channel.vset) - 1) * 100}
@@ -235,15 +233,13 @@ def budget_report(budget_tt, mismatch, mismatch_sigma_mv, run_name):
     lines += _table(["term", "size (%)"], rows)
     detector = statistics.stdev(mismatch["detector_offset_mv"])
     erramp = statistics.stdev(mismatch["erramp_offset_mv"])
-    share = statistics.stdev(mismatch["outamp_share"])
     # each offset on 75 mV of hold moves the differential amplitude by twice it
     terms = {
         "detector offset": 2 * detector,
         "erramp offset": 2 * erramp,
-        "outp share": share / 0.5 * amplitude,
     }
     total = math.sqrt(sum(value ** 2 for value in terms.values()))
-    lines += [f"Mismatch sets three terms. The table gives their sigmas over {len(mismatch['detector_offset_mv'])}",
+    lines += [f"Mismatch sets two terms. The table gives their sigmas over {len(mismatch['detector_offset_mv'])}",
               "seeded samples of the block runs at tt, in mV of output amplitude, against the mismatch",
               "bench's sigma of the whole channel.", ""]
     rows = [[name, f"{value:.2f}"] for name, value in terms.items()]

@@ -257,21 +257,6 @@ def test_recovery_input_from_zero():
     assert measure.bench_recovery_input(folder, FREQUENCY)["t_no_input_ms"] == pytest.approx(1.7, abs=0.05)
 
 
-def test_recovery_ramp_from_ramp_end():
-    time, level, value = envelope_case([(6e-3, 120)], step_envelope(1e-3, 1e-3))
-    supply = np.clip(time / 1e-3, 0, 1) * 1.8
-    folder = WRITTEN / "recovery_ramp"
-    write_wrdata(folder / "recovery_ramp.txt", time, [value, level, supply])
-    assert measure.bench_recovery_ramp(folder, FREQUENCY)["t_ramp_ms"] == pytest.approx(0.85, abs=0.05)
-
-
-def test_recovery_ramp_without_ramp_fails():
-    time, level, value = envelope_case([(6e-3, 120)], step_envelope(1e-3, 1e-3))
-    folder = WRITTEN / "recovery_no_ramp"
-    write_wrdata(folder / "recovery_ramp.txt", time, [value, level, np.full_like(time, 1.8)])
-    assert measure.main(["recovery_ramp", "--dir", str(folder)]) == 1
-
-
 def test_recovery_unsettled_at_the_end_fails():
     time, level, value = envelope_case([(2e-3, 40), (4e-3, 400)], step_envelope(2e-3, 3e-3))
     folder = WRITTEN / "recovery_unsettled"
@@ -379,3 +364,180 @@ def test_band_bench_run_at_another_frequency_fails():
     band_file(folder / "band_10k.txt", 20e3,
               [(level, BAND_EVEN["10k", level], 60) for level in (400, 120, 40)])
     assert measure.main(["band", "--dir", str(folder)]) == 1
+
+
+# ---------------------------------------------------------------- supply benches
+def test_carrier_amplitude_ignores_a_tone_at_five_times_the_carrier():
+    time, value = tone(10, 0.15, offset=0.01)
+    value = value + 0.01 * np.sin(2 * np.pi * 5 * FREQUENCY * time + 0.7)
+    amplitudes = measure.carrier_amplitudes(time, value, FREQUENCY, 0, 10 * PERIOD)
+    assert amplitudes == pytest.approx(np.full(10, 0.15), rel=1e-3)
+    halves = measure.cycle_amplitudes(time, value, FREQUENCY, 0, 10 * PERIOD)[1]
+    assert halves.mean() > 0.155
+
+
+def test_tone_amplitude_reads_one_tone_of_two():
+    time = np.linspace(0, 2e-3, 40001)
+    value = 0.05 * np.sin(2 * np.pi * 1e3 * time) + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    assert measure.tone_amplitude(time, value, 1e3, 0, 2e-3) == pytest.approx(0.05, rel=1e-3)
+    assert measure.tone_amplitude(time, value, FREQUENCY, 0, 2e-3) == pytest.approx(0.15, rel=1e-3)
+
+
+def ripple_case(folder, envelope, ripple_peak=0.05, reset=None, points=64):
+    stop = 18.5e-3
+    time = np.arange(int(round(stop / PERIOD * points)) + 1) * PERIOD / points
+    supply = np.full_like(time, 1.8)
+    for start, stop_, frequency in ((3.5e-3, 4e-3, 100e3), (4e-3, 5e-3, 10e3), (5e-3, 7e-3, 1e3), (7e-3, 1, 100.0)):
+        inside = (time >= start) & (time < stop_)
+        supply[inside] += ripple_peak * np.sin(2 * np.pi * frequency * (time[inside] - start))
+    value = envelope(time) * np.sin(2 * np.pi * FREQUENCY * time)
+    reset = np.zeros_like(time) if reset is None else reset(time)
+    write_wrdata(folder / "supply_ripple.txt", time, [value, supply, reset])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_ripple_worst_window_either_order(order):
+    shifts = {(3.7e-3, 4.0e-3): 1.01, (6.0e-3, 7.0e-3): 0.97}
+    if order < 0:
+        shifts = {(3.7e-3, 4.0e-3): 0.97, (6.0e-3, 7.0e-3): 1.01}
+
+    def envelope(time):
+        scale = np.ones_like(time)
+        for (start, stop), factor in shifts.items():
+            scale[(time >= start) & (time < stop)] = factor
+        return 0.15 * scale
+    folder = WRITTEN / f"supply_ripple_{order}"
+    ripple_case(folder, envelope)
+    figures = measure.bench_supply_ripple(folder, FREQUENCY)
+    assert figures["mean_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["envelope_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["reset_edges"] == 0
+
+
+def test_supply_ripple_envelope_peak_to_peak():
+    def envelope(time):
+        wobble = np.where((time >= 6e-3) & (time < 7e-3), 0.003 * np.sin(2 * np.pi * 1e3 * time), 0)
+        return 0.15 + wobble
+    folder = WRITTEN / "supply_ripple_envelope"
+    ripple_case(folder, envelope)
+    figures = measure.bench_supply_ripple(folder, FREQUENCY)
+    assert figures["envelope_1k_pct"] == pytest.approx(4.0, abs=0.1)
+    assert figures["envelope_pct"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_supply_ripple_counts_reset_edges():
+    def reset(time):
+        return np.where((time > 8e-3) & (time < 8.1e-3), 1.8, 0.0)
+    folder = WRITTEN / "supply_ripple_reset"
+    ripple_case(folder, lambda time: np.full_like(time, 0.15), reset=reset)
+    assert measure.bench_supply_ripple(folder, FREQUENCY)["reset_edges"] == 2
+
+
+def test_supply_ripple_without_ripple_fails():
+    folder = WRITTEN / "supply_ripple_none"
+    ripple_case(folder, lambda time: np.full_like(time, 0.15), ripple_peak=0.0)
+    assert measure.main(["supply_ripple", "--dir", str(folder)]) == 1
+
+
+def dip_case(folder, settle=1e-3, low=1.2, reset_extra=False, reset_missing=False, points=64):
+    stop = 27.5e-3
+    time = np.arange(int(round(stop / PERIOD * points)) + 1) * PERIOD / points
+    corners = [(0, 0), (1e-3, 1.8), (5e-3, 1.8), (5.01e-3, 0), (5.11e-3, 0), (5.12e-3, 1.8),
+               (9.2e-3, 1.8), (9.21e-3, low), (9.23e-3, low), (9.24e-3, 1.8), (13.3e-3, 1.8),
+               (13.31e-3, 0), (13.41e-3, 0), (23.41e-3, 1.8), (27.5e-3, 1.8)]
+    supply = np.interp(time, *zip(*corners))
+    events = ((0, 1e-3), (5e-3, 5.12e-3), (9.2e-3, 9.24e-3), (13.3e-3, 23.41e-3))
+    envelope = np.full_like(time, 0.15)
+    for start, back in events:
+        recovering = (time >= start) & (time < back + settle)
+        envelope[recovering] = 0.05 + 0.10 * np.clip((time[recovering] - back) / settle, 0, 1)
+    value = envelope * np.sin(2 * np.pi * FREQUENCY * time)
+    high = supply < 1.3
+    if reset_extra:
+        high |= (time > 22e-3) & (time < 22.05e-3) | (time > 22.1e-3) & (time < 22.15e-3)
+    if reset_missing:
+        high &= ~((time > 9.1e-3) & (time < 9.5e-3))
+    write_wrdata(folder / "supply_dip.txt", time, [value, supply, np.where(high, supply, 0.0)])
+
+
+def test_supply_dip_recoveries():
+    folder = WRITTEN / "supply_dip"
+    dip_case(folder)
+    figures = measure.bench_supply_dip(folder, FREQUENCY)
+    for name in ("ramp", "dip_zero", "dip_low", "ramp_slow"):
+        assert figures[f"t_{name}_ms"] == pytest.approx(0.9, abs=0.06)
+    assert figures["reset_missed"] == 0
+    assert figures["reset_extra_edges"] == 0
+
+
+def test_supply_dip_chatter_and_missed_reset():
+    folder = WRITTEN / "supply_dip_faults"
+    dip_case(folder, reset_extra=True, reset_missing=True)
+    figures = measure.bench_supply_dip(folder, FREQUENCY)
+    assert figures["reset_missed"] == 1
+    assert figures["reset_extra_edges"] == 6
+
+
+def test_supply_dip_wrong_depth_fails():
+    folder = WRITTEN / "supply_dip_depth"
+    dip_case(folder, low=1.5)
+    assert measure.main(["supply_dip", "--dir", str(folder)]) == 1
+
+
+def test_supply_dip_garbled_fails():
+    folder = WRITTEN / "supply_dip_garbled"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "supply_dip.txt").write_text("0 0.1 0 1.8\n1e-6 x 1e-6 1.8\n")
+    assert measure.main(["supply_dip", "--dir", str(folder)]) == 1
+
+
+def trip_case(folder, rise=1.35, fall=1.27, chatter=False):
+    time = np.linspace(0, 17e-3, 17001)
+    supply = np.interp(time, [0, 5e-3, 6e-3, 11e-3, 12e-3, 17e-3], [0, 1.8, 1.8, 1.0, 1.0, 1.8])
+    good = np.zeros_like(time)
+    up = True
+    for index in range(1, len(time)):
+        level = supply[index]
+        up = level > rise if not up else level > fall
+        if time[index] < 6e-3:
+            up = level > rise
+        good[index] = level if up else 0.0
+    if chatter:
+        good[(time > 5.5e-3) & (time < 5.52e-3)] = 0.0
+    reset = np.where((good > 0) & (time > 3.5e-3), 0.0, supply)
+    current = np.full_like(time, -0.6e-6)
+    write_wrdata(folder / "reset_trip.txt", time, [supply, reset, good, current])
+
+
+def test_reset_trip_hysteresis_and_current():
+    folder = WRITTEN / "reset_trip"
+    trip_case(folder)
+    figures = measure.bench_reset_trip(folder, FREQUENCY)
+    assert figures["trip_v"] == pytest.approx(1.35, abs=0.005)
+    assert figures["trip_fall_v"] == pytest.approx(1.27, abs=0.005)
+    assert figures["hysteresis_mv"] == pytest.approx(80, abs=5)
+    assert figures["supply_good_ua"] == pytest.approx(0.6)
+    assert figures["good_extra_edges"] == 0
+
+
+def test_reset_trip_counts_chatter():
+    folder = WRITTEN / "reset_trip_chatter"
+    trip_case(folder, chatter=True)
+    figures = measure.bench_reset_trip(folder, FREQUENCY)
+    assert figures["good_extra_edges"] == 2
+    assert figures["trip_fall_v"] == pytest.approx(1.27, abs=0.005)
+
+
+def test_reset_trip_missing_file_fails():
+    assert measure.main(["reset_trip", "--dir", str(WRITTEN / "reset_trip_none")]) == 1
+
+
+def test_ripple_carrier_beat():
+    time = np.arange(int(7e-3 / PERIOD * 64) + 1) * PERIOD / 64
+    supply = 1.8 + np.where(time >= 4e-3, 0.05 * np.sin(2 * np.pi * 19e3 * (time - 4e-3)), 0)
+    envelope = 0.15 * (1 + np.where(time >= 4e-3, 0.01 * np.sin(2 * np.pi * 1e3 * time), 0))
+    folder = WRITTEN / "ripple_carrier"
+    write_wrdata(folder / "ripple_carrier.txt", time, [envelope * np.sin(2 * np.pi * FREQUENCY * time), supply])
+    figures = measure.bench_ripple_carrier(folder, FREQUENCY)
+    assert figures["envelope_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["mean_err_pct"] == pytest.approx(0.0, abs=0.01)

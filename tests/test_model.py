@@ -42,7 +42,7 @@ def linear_vga(gain_per_ampere=0.6e6):
 
 
 def ideal_channel(law=None, integrator=1.2e4, resistance=30e3, **detector):
-    settings = dict(divider=1.0, corner=1e-6, droop_rate=0.0, frequencies=(20e3,), offsets=(0.0,),
+    settings = dict(divider=0.5, corner=1e-6, droop_rate=0.0, frequencies=(20e3,), offsets=(0.0,),
                     mean_to_peak=(0.0,))
     settings.update(detector)
     outamp = model.Outamp((0.0, 20e-6), (5.0, 5.0), (0.5, 0.5))
@@ -101,7 +101,8 @@ def test_no_offset_and_no_droop_give_twice_vset():
 
 
 def test_offset_and_droop_raise_the_amplitude_by_their_sum():
-    # held mean = A/2 - offset - mean below peak, so A = 2 (vset + offset + mean below peak)
+    # held mean = A/2 - offset - mean below peak with the ideal divider of 1/2,
+    # so A = 2 (vset + offset + mean below peak)
     offset, below = 1e-3, 0.7e-3
     channel = ideal_channel(offsets=(offset,), mean_to_peak=(below,))
     point = channel.regulate(120e-9, FREQUENCY)
@@ -110,8 +111,8 @@ def test_offset_and_droop_raise_the_amplitude_by_their_sum():
 
 
 def test_divider_loss_raises_the_amplitude():
-    point = ideal_channel(divider=0.98).regulate(120e-9, FREQUENCY)
-    assert point.amplitude == pytest.approx(2 * VSET / 0.98, rel=1e-9)
+    point = ideal_channel(divider=0.49).regulate(120e-9, FREQUENCY)
+    assert point.amplitude == pytest.approx(VSET / 0.49, rel=1e-9)
 
 
 def test_out_of_range_input_is_not_regulated():
@@ -296,11 +297,12 @@ def test_deck_without_its_includes_is_refused(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- budget and records
 def test_budget_terms_add_to_the_departure_from_twice_vset():
-    channel = ideal_channel(divider=0.98, offsets=(0.5e-3,), mean_to_peak=(0.7e-3,))
+    channel = ideal_channel(divider=0.49, offsets=(0.5e-3,), mean_to_peak=(0.7e-3,))
     result = sweeps.budget(channel)
     # first order: the cross terms of 2 % and 1.6 % leave about 0.05 %
     assert result["departure_pct"] == pytest.approx(sum(result["terms"].values()), abs=0.1)
-    assert result["terms"]["detector divider Cd / (Cd + Cin)"] == pytest.approx(100 * (1 / 0.98 - 1), rel=1e-9)
+    assert result["terms"]["detector divider Cd / (Cd + 2 Cx + Cin) against 1/2"] == pytest.approx(
+        100 * (0.5 / 0.49 - 1), rel=1e-9)
     assert result["terms"]["erramp offset"] == 0.0
 
 

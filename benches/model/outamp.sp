@@ -36,8 +36,7 @@ cwp   vga_outp 0 20f
 cwn   vga_outn 0 20f
 cop   outp  0    2p
 con   outn  0    2p
-xinp  outp  sensep 0 detector_input
-xinn  outn  sensen 0 detector_input
+xsense outp outn sensep sensen 0 detector_input
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ model_vga: VGA gain against ipwl, its response and its DC transfer
 * ipwl is sunk from the pin by an NMOS mirror, so that past the VGA's ipwl
 * limit the sink leaves saturation as pwl_exp's outputs do, and a 0 V meter
 * reads the current that flows. outamp loads the VGA, and each output carries
-* 2 pF and a detector input network, as in the channel.
+* 2 pF, and both carry the detector's input network, as in the channel.
 .include header.spice
 .include cells.spice
 .include benches/model/references.spice
@@ -34,8 +34,7 @@ cwp   vga_outp 0 20f
 cwn   vga_outn 0 20f
 cop   outp  0    2p
 con   outn  0    2p
-xinp  outp  sensep 0 detector_input
-xinn  outn  sensen 0 detector_input
+xsense outp outn sensep sensen 0 detector_input
 
 .control
 set num_threads=1
