@@ -1561,3 +1561,51 @@ most 0.018 dB, thd_400na at most -39.7 dBc (ss_cold_1v89) and thd_40na at most
 ff_hot and ss_hot is set by the VGA's quad and outamp's pair, which this stage
 did not change, and its last results stay those of section 10.
 
+
+16. Supply ripple beside the carrier, on commit 62f23ef
+=======================================================
+
+`make ripple-carrier` on 62f23ef (05:30 UTC, 275 s wall, 276 s CPU, one core
+beside `make model`) ran the channel at 40 nA with 50 mV peak of 19 kHz on
+vdd, 1 kHz from the carrier, where the sensor's current is smallest against
+what supply ripple injects. The table below gives the carrier's amplitude in
+each cycle over the two milliseconds from 5 ms, against its clean value
+before the ripple starts at 4 ms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Clean amplitude
+     - Mean change
+     - Peak to peak
+   * - tt
+     - 152.17 mV
+     - 0.005 %
+     - 3.09 %
+   * - ss_cold
+     - 153.61 mV
+     - 0.020 %
+     - 4.17 %
+   * - ff_hot
+     - 151.03 mV
+     - 0.001 %
+     - 3.57 %
+   * - ss_hot
+     - 150.54 mV
+     - 0.050 %
+     - 4.48 %
+
+The envelope beats at 1 kHz, 149.6 to 154.3 mV at tt, steady over both
+milliseconds; the output carries a 2.6 mV tone at 19 kHz there. The mean
+holds, but the beat is twice the 2 % that the supply rows allow at 100 Hz to
+100 kHz and 120 nA. At 40 nA the gain from the TIA's output to the channel's
+is about ten times that at 400 nA, so both the current that vcm's ripple
+drives through the sensor and the TIA's own supply ripple above its dominant
+pole (review finding 64) reach the output larger. This case is not a row; it
+stands in signoff/pending as ripple_beside_carrier.
+
+`make erramp-range`, `make crossings` and `make mismatch-corners` were not run
+on these cells. The detector, erramp's devices and the bias cell changed, so
+their last results (section 15) are not those of the channel as it stands.

@@ -13,19 +13,21 @@ Kosvane turns the motional current of a resonant pressure or density sensor,
 40 to 400 nA peak at 10 to 50 kHz, into a differential sine of 150 mV peak held
 within 1 dB, for the frequency counter that follows. It is built in SKY130 from
 the 1.8 V devices, res_high_po and cap_mim_m3_1, runs from 1.71 to 1.89 V over
--40 to 105 C, draws 254 uW at tt and has no trim.
+-40 to 105 C, draws 274 uW at tt and has no trim.
 
 A transimpedance amplifier (tia, 250 kOhm) takes the sensor current. A Gilbert
 quad (vga), whose gain rises with the current ipwl injected at one pair's
 sources, and a resistor-loaded stage of gain 5 (outamp) drive the output. A peak
-detector holds outp's half amplitude on CH, and an error amplifier (erramp)
+detector holds half the peak of outp - outn on CH, as the counter reads the
+output, so supply ripple on the outputs' common mode cancels; an error amplifier (erramp)
 integrates vset minus the held level on CL and turns V(CL) into the control
 current ictrl. A seven-segment piecewise-linear generator of parallel simple
 mirrors (pwl_exp) turns ictrl into ipwl so that the gain in dB is linear in
 ictrl, after "Design and simulation of an automatic gain control circuit for
 sensor systems", section 2.1. The loop therefore settles in nearly the same time
 at every level. A bias block supplies the mirrors, a constant-gm reference for
-the VGA and outamp, vcm and a supply-good reset.
+the VGA and outamp, a filtered vcm and a supply-good reset that stays armed
+while running.
 
 .. figure:: block_diagram.png
 
@@ -90,7 +92,8 @@ resistors and capacitors high), ff_hot (ff, 1.89 V, 105 C, low) and ss_hot
      - Bench value
    * - Supply vdd
      - 1.71 to 1.89 V
-     - steady, or a 10 us or 1 ms ramp
+     - steady; 10 us, 1 ms and 10 ms ramps; 100 us at 0 V; 20 us at 1.2 V;
+       50 mV peak of ripple at 100 Hz to 100 kHz
    * - Temperature
      - -40 to 105 C
      - per corner
@@ -163,6 +166,14 @@ plot carries the run that made it in its lower right corner.
 
    Output at 120 nA over 30 seeded mismatch samples at tt (mismatch bench).
 
+.. figure:: supply.png
+
+   Supply rejection at 120 nA: the mean carrier amplitude's error and its
+   peak-to-peak against the ripple's frequency, 50 mV peak on vdd, at each
+   corner (left, supply_ripple bench; the dotted line is the 2 % limit), and
+   the output amplitude at tt through a 1 ms ramp, 100 us at 0 V, 20 us at
+   1.2 V and a 10 ms ramp with en tied high (right, supply_dip bench).
+
 6. Model and error budget
 =========================
 
@@ -170,16 +181,19 @@ kosvane/model.py holds the channel as equations, one function a block, with
 its parameters taken from block runs at the same corner (benches/model/): the
 TIA's transimpedance and output noise with the resonator on its input, the PWL
 law fitted by its floor, seven breakpoints and slopes, the VGA gain against
-ipwl, outamp's gain and the share of outp in the differential output, the
-detector's divider, high-pass corner, droop and offset, and erramp's offset, DC
+ipwl, outamp's gain, the detector's differential divider, high-pass corner,
+droop and offset, and erramp's offset, DC
 gain, V(CL) per ictrl and integrator constant. The regulated amplitude is the
 loop's fixed point, where the held cycle mean equals what erramp needs at vset
 for the control current that the gain chain asks for. The model bench runs the
 blocks and the channel at each corner and compares them (row model_agreement).
 The TIA enters as its simulated transimpedance rather than Rf and Cf alone:
-vcm, its reference, carries 2.7 % of its output at 10 kHz and 12 % at 56 kHz
-through the VGA's input gates, which raises the transimpedance by 1.4 % at
-20 kHz. The loop takes that change and no row moves.
+at tt it lies 1.5 % above Rf at 20 kHz (model bench, clean CI run of
+62f23ef). doc/notes/vcm_signal.md traces that rise to the signal that the
+VGA's input gates put on vcm while vcm had 3 pF of bypass; vcm now has 60 pF
+behind 16 MOhm, and the block run was not repeated with vcm held ideal, so
+the cause of the rise that remains is not settled. The loop takes the change
+and no row moves.
 
 The output departs from twice vset by the terms below. The detector's divider
 and droop raise it, and the offsets move it either way. The mismatch bench's
@@ -221,7 +235,7 @@ was not simulated.
 ------------
 
 The differential output peak is twice vset plus the departure of section 6,
-about 2.6 % at tt. vset was simulated at 75 mV only, from a 10 kOhm source; the
+about 1.3 % at tt. vset was simulated at 75 mV only, from a 10 kOhm source; the
 detector and erramp inputs draw no DC current.
 
 7.3 Bias current
@@ -229,23 +243,91 @@ detector and erramp inputs draw no DC current.
 
 ibias of 2 uA sets every block current; the constant-gm cell in the bias
 block sets the VGA's and outamp's tails against their res_high_po loads, so
-their gains track the resistors over the corners. Power at tt is 254 uW at the
+their gains track the resistors over the corners. Power at tt is 274 uW at the
 larger of 40 and 400 nA (row power).
 
-7.4 Enable and recovery
------------------------
+7.4 Enable, reset and recovery
+------------------------------
 
 While en is low every current is off and CH and CL are held at vss. After en
 rises, reset stays high for about 45 us, so that the coupling capacitors of
 outamp and the detector charge to their running levels, and the loop then
-acquires. On a supply ramp, reset is held while vdd is below its trip (at most
-1.40 V over the corners, row reset_trip) and while vdd rises faster than about
-1.2 to 2 V/ms. The channel regulates within 3 ms of a 1 ms supply ramp with en tied
-high, of the return of a missing input and of a 20 dB upward step (rows
-recovery_ramp, recovery_no_input, recovery_up20). After vdd drops to 0 V for
-100 us and returns, reset does not rise again; the loop then recovers through
-the release of CH and the clamp of CL, 2.6 ms after the ramp at tt (scratch run,
-listed as open).
+acquires. reset is also high while vdd is below the supply-good detector's
+trip and while vdd rises faster than about 0.4 V/ms. The detector stays armed
+while running: its trip falls by its hysteresis once vdd is good, and a dip
+below the falling trip raises reset again. The table below gives the trip
+from slow ramps (reset_trip bench, bias cell alone, 10 mV of 10 kHz on the
+ramps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Over the four corners
+     - Row
+   * - Rising trip
+     - 1.32 to 1.53 V
+     - reset_trip, at most 1.6 V
+   * - Falling trip
+     - 1.23 to 1.43 V
+     - (none)
+   * - Hysteresis
+     - 84 to 101 mV
+     - reset_hysteresis, at least 50 mV
+   * - Supply current of the detector while running
+     - 0.54 to 0.68 uA
+     - reset_current, at most 1 uA
+
+With en tied high the channel regulates again within 3 ms after each supply
+event of the supply_dip bench; the table below gives the worst time over the
+four corners, from vdd's return to the output inside 10 % of its final
+value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event
+     - Worst time
+     - Row
+   * - 1 ms ramp from 0 V
+     - 1.60 ms
+     - recovery_ramp
+   * - 100 us at 0 V, then a 10 ms ramp
+     - 0.19 ms
+     - recovery_ramp_slow
+   * - 100 us at 0 V, 10 us edges
+     - 1.63 ms
+     - recovery_dip_zero
+   * - 20 us at 1.2 V, 10 us edges
+     - 1.44 ms
+     - recovery_dip_low
+
+reset rose in every dip and fell once after each, with no other edge while vdd
+was above 0.9 V (rows reset_on_dip and reset_chatter). The channel also
+regulates within 3 ms of the return of a missing input and of a 20 dB upward
+step (rows recovery_no_input and recovery_up20).
+
+7.5 Supply rejection
+--------------------
+
+The detector reads outp - outn, so the outputs' common mode, which follows vdd
+through outamp's loads, cancels to the match of its two input networks. vcm,
+the sensor electrode's DC, reaches the TIA through 16 MOhm and 60 pF (about
+170 Hz), so that ripple on the divider drives little current through the
+sensor's capacitance. With 50 mV peak of ripple at 120 nA the mean carrier
+amplitude moves by at most 0.51 % and its peak-to-peak is at most
+1.73 % over 100 Hz to 100 kHz and the four corners (rows
+supply_ripple_mean and supply_ripple_envelope, at most 2 %). The largest
+envelope ripple is at 1 kHz, where the VGA's gain follows vdd and the loop
+cannot. The TIA passes supply ripple above its dominant pole, so the output
+also carries the ripple as a tone of its own, up to 8.6 mV at 100 kHz;
+it is not an envelope change, but it moves the mean carrier at 100 kHz
+(doc/notes/supply_ripple_paths.md). 50 mV of 19 kHz at 40 nA, next to the
+carrier, leaves the mean within 0.05 % but beats the envelope at 1 kHz by
+3.1 to 4.5 % peak to peak over the four corners (`make ripple-carrier`, not
+a row, listed as open).
 
 8. Layout of pwl_exp
 ====================
@@ -263,8 +345,7 @@ extracted netlist.
 =============
 
 The items below are not met or not built, and stand in signoff/pending with
-their best figures: THD under mismatch at 400 nA at ss_cold (13 of 30 samples
-above -36 dBc, worst -27.8 dBc, in the clean CI run of 2c58d80), reset after a
-supply dropout, the ratio of the ramp hold of reset, a model-bin question of
-the ramp diode (nfet_01v8 W 0.42 L 19) at ss, supply rejection, the drawn VGA
-and detector opamp, and drive mode.
+their best figures: THD under mismatch at 400 nA at ss_cold (15 of 30 samples
+above -36 dBc, worst -28.3 dBc, sample 16, in the clean CI run of 62f23ef),
+supply ripple beside the carrier at 40 nA, CI's time, the drawn VGA and
+detector opamp, and drive mode.

@@ -24,7 +24,9 @@ The recovery circuits of round 2 were sketched and reviewed before they were
 built, by a reviewer who had only the specification, the plan and the sketch
 (findings 17 to 20, section 4). The circuits as built, which depart from the
 sketch where its findings required, were reviewed again in the same way
-(section 5). No limit was eased for any finding.
+(section 5). The supply-rejection and reset change was sketched and reviewed
+the same way before it was built (section 11). No limit was eased for any
+finding.
 
 2. Review of the plan
 =====================
@@ -834,21 +836,197 @@ reviewer; the changes are device ratios and R1 inside erramp and the detector.
      - Swept to 45 uA.
      - `make erramp-range` on 1be9c08 (ipwl limit 17.90 uA at ss_hot).
 
-11. Open cases
+11. Supply rejection and a reset that re-arms
+=============================================
+
+The amplitude loop did not reject supply ripple (finding 31), and once reset
+had fallen a dip of vdd never raised it again (findings 22 and 23). The
+change was sketched (a differential detector, a quiet vcm, a supply-good
+detector that stays armed with hysteresis, the ramp hold by units, and the
+benches and rows) and read before it was built by one reviewer who had only
+the specification, the plan and the sketch. The reviewer worked the cases by
+hand and with small ngspice decks of kit devices and ideal sources, and ran
+no channel bench; its findings are 54 to 59. Findings 60 to 65 were found by
+the project's own scratch runs (build/sr and trial copies of the cells, not
+committed) while the sketch was prototyped and built. Figures marked CI are
+from the clean CI run of 62f23ef.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - outamp's loads tie both outputs' DC to vdd and the detector sensed outp
+       alone: with 50 mV of ripple at 120 nA and tt the amplitude fell from
+       153.8 mV to 115.5 mV at 10 kHz (53.7 % peak to peak of envelope) and
+       101.0 mV at 1 kHz.
+     - Serious
+     - The detector senses outp - outn: two matched Cd and Rd networks with a
+       bridge Cx, into a differential-difference opamp whose second pair
+       compares hold with vss (doc/notes/supply_ripple_paths.md).
+     - Rows supply_ripple_mean and supply_ripple_envelope (CI: 0.51 %
+       and 1.73 % at worst over four corners, at most 2 %).
+   * - 22
+     - The ramp hold's copy (W 2.2 L 1) and diode (W 0.42 L 19) differed in L,
+       so the ratio was 15 to 50, not 100.
+     - Moderate
+     - The diode is ten nfet W 1 L 4 in series and the copy ten in parallel.
+     - recovery_ramp (1 ms) and recovery_ramp_slow (10 ms) at four corners
+       (CI: 1.60 ms and 0.19 ms at worst, at most 3 ms).
+   * - 23
+     - reset never rose after vdd dropped to 0 V for 100 us, since the
+       supply-good detector's pull-up was switched off once reset fell.
+     - Moderate
+     - The pull-up is switched by en only, so the detector stays armed while
+       running; a dip below its falling trip empties the delay capacitor.
+     - reset_on_dip and reset_chatter (CI: 0 and 0 at four corners);
+       recovery_dip_zero and recovery_dip_low (CI: 1.63 ms and 1.44 ms at
+       worst, at most 3 ms); reset_current (CI: 0.54 to 0.68 uA, at most 1 uA).
+   * - 54
+     - The sketch's offset for the differential detector left out its tails
+       and mirror. At the charging instant both pairs sit 75 mV off balance,
+       where their gm is about 0.4 of the balanced gm, so a 1 % tail mismatch
+       moves hold by about 1 mV and the mirror's 0.34 mV sigma by about
+       1 mV; the worst of 30 samples was estimated near 9 % off setpoint.
+     - Moderate
+     - Confirmed by a sign-off run in the work tree: sample 5 read up to
+       171.8 mV at ss_cold. The opamp's pairs, tails and mirror and erramp's
+       pair and mirror stacks were enlarged where the steered sensitivity is
+       largest (doc/notes/detector_tail_size.md).
+     - mismatch_sigma (CI: 2.29 mV at tt, at most 7.5 mV) and the amplitude
+       rows under mismatch at tt and ss_cold (CI: 147.3 to 160.5 mV, 135 to
+       165 mV).
+   * - 55
+     - The sketched quiet vcm, 8 MOhm into 20 pF (1 kHz), left 26 dB at
+       20 kHz, where the sensor's admittance is 1/Rm: ripple beside the
+       carrier would beat the envelope by 5.1 % peak to peak at 40 nA and
+       19 kHz (reviewer's behavioural loop).
+     - Moderate
+     - vcm through 16 MOhm into 60 pF of gate, about 170 Hz, shorted while
+       reset is high. Not enough: the beat remains, now set mostly by the
+       TIA's supply ripple (finding 64) at the top of the gain range. Open,
+       signoff/pending row ripple_beside_carrier.
+     - `make ripple-carrier` (50 mV of 19 kHz at 40 nA, four corners,
+       doc/corner_runs.rst section 16): 3.1 to 4.5 % peak to peak of
+       envelope, the mean within 0.05 %; not a row.
+   * - 56
+     - The sketched benches needed about 27 CPU-minutes over four corners
+       against about 20 to spare.
+     - Serious
+     - recovery_ramp's own bench went into supply_dip, which runs with a
+       0.5 us step (its recovery times agreed with a 0.25 us run within
+       0.003 ms at tt); supply_ripple runs at 0.25 us; the channel's 10 ms
+       ramp stays in CI. Not enough: the clean CI run of 62f23ef took 43 min
+       9 s and 297 CPU-minutes. The two new benches took 26.5 of them, and
+       every other bench ran about 1.5 times as long as in the run of
+       2c58d80. The loop bench alone at tt, on an idle machine, took 194 s
+       on these cells and 156 s on those of 5f173dc, so about a quarter is
+       the larger circuit and the rest the machine.
+     - Open: signoff/pending row ci_time. The recovery benches at a 0.5 us
+       step read within 6 % of their 0.17 us times at tt (scratch runs) and
+       would save about 16 CPU-minutes; not yet applied.
+   * - 57
+     - A one-cycle Fourier sum of the carrier counts a 10 kHz supply tone at
+       the output as envelope ripple, up to 1.7 times its amplitude peak to
+       peak.
+     - Minor
+     - Not changed. The 10 kHz tone at the output is 0.2 to 0.6 mV (CI), so
+       it reads at most 0.7 % of envelope, and the row counts it against the
+       design.
+     - supply_ripple's tone_10k_mv and envelope_10k_pct figures, printed in
+       every run.
+   * - 58
+     - Read against a fixed threshold, reset falls and returns with vdd in
+       every 0 V dip, two false edges each.
+     - Minor
+     - Edges are counted on reset against half of vdd, only while vdd is at
+       least 0.9 V (kosvane/measure.py, logic_edges).
+     - tests/test_measure.py (supply_dip cases with a chattering and a missing
+       reset).
+   * - 59
+     - The armed pull-up draws 0.35 to 0.43 uA while running, which the plan's
+       section 5 did not allow.
+     - Minor
+     - None: section 10's budget of 1 uA for the supply-good detector
+       applies.
+     - reset_current (CI: 0.54 to 0.68 uA).
+   * - 60
+     - vcm, the sensor electrode's DC, carried 35 mV of the 50 mV ripple, which
+       drove 4.4 nA at 10 kHz through the sensor's capacitance into the TIA:
+       4.9 mV of 10 kHz at the output even with an ideal differential sense.
+     - Serious
+     - The quiet vcm of finding 55.
+     - supply_ripple at four corners.
+   * - 61
+     - The PMOS pairs of the opamp, the release comparator and erramp had their
+       bodies at vdd; body effect moved their tails by a fifth of the ripple,
+       and their gate capacitance put 2.1 mV of 100 kHz on hold, moving the
+       carrier by 1.4 % at tt.
+     - Serious
+     - Each pair's body is its tail.
+     - supply_ripple; release_dead_band and its sigma (the comparator's
+       pair).
+   * - 62
+     - The start-up pull-up XMS1 and XMS4 (pfet_01v8 W 0.42 L 20) sits in a
+       model bin with a negative Pclm at ss, like the ramp diode; pending
+       named only the diode.
+     - Moderate
+     - L 19 (doc/notes/model_bins_start_up.md).
+     - tests/test_bins.py: every transistor geometry of cells/ through
+       ngspice's parameter check at ss, in CI.
+   * - 63
+     - With the differential detector's and erramp's larger gates on hold, the
+       droop let hold lag a falling envelope after an upward step:
+       loop_overshoot read 54 to 68 % at ss_cold.
+     - Serious
+     - The droop sink is eight units in series in place of fifteen, 0.41 nA
+       (doc/notes/hold_droop_overshoot.md).
+     - loop_overshoot (CI: 0.17 % at worst, at most 25 %),
+       loop_limit_cycle and loop_recovery_40na at four corners.
+   * - 64
+     - The TIA's rejection of vdd falls above its dominant pole; at 100 kHz
+       1.5 mV of input-referred ripple reaches the output as a 7 mV tone,
+       which the peak detector holds with the carrier.
+     - Moderate
+     - None built. The tone moves the mean carrier by at most 0.51 %
+       (CI); the rows count it.
+     - supply_ripple's tone_100k_mv and mean_err_100k_pct.
+   * - 65
+     - The VGA's gain and pwl_exp's output current follow vdd by about 1.5 %
+       per 50 mV at 1 kHz, where the loop cannot follow.
+     - Moderate
+     - None built; a scratch run with the VGA on a clean supply read 0.24 %
+       in place of 1.6 % at ss_cold.
+     - supply_ripple_envelope, whose worst figure is this one (1.73 % at
+       1 kHz, CI).
+
+The reviewer found sound: the sense networks' gains (0.488 differential,
+0.96 common mode) and their matching, the sense nodes below vss, the
+detector's headroom at ss_cold, its stability at the steered point, the trip
+0.3 us after a dip to 1.2 V at ff_hot (23 mV of margin), the ripple against
+the falling trip, the ramp hold's ratio (108 to 114) and its bins, and the
+quiet vcm's leakage and settling.
+
+12. Open cases
 ==============
 
 The cases below are open and stand in signoff/pending with their figures.
 
 - THD under mismatch at 400 nA at ss_cold: the quad's pair offsets, scaled by
-  Itail / ipwl of about 24 at 400 nA (findings 39 and 45 to 47). The VGA
-  prototypes that cut K and HD3 are in doc/notes/vga_quad_divider.md.
-- Findings 22 and 23: the ramp hold's ratio and reset after a dropout.
-- The ramp diode of the bias cell, nfet_01v8 W 0.42 L 19, sits in a model bin
-  that fails ngspice's parameter check at ss; the droop sink has left that
-  bin (finding 50).
-- Supply rejection (finding 31), the drawn VGA and detector opamp, and drive
-  mode (findings 26 to 30), not built.
+  Itail / ipwl of about 24 at 400 nA (findings 39 and 45 to 47); 15 of 30
+  samples above -36 dBc, worst -28.3 dBc, in the clean CI run of 62f23ef. The
+  VGA prototypes that cut K and HD3 are in doc/notes/vga_quad_divider.md.
+- CI time (finding 56): 43 min 9 s and 297 CPU-minutes against 30 minutes
+  and 200 CPU-minutes.
+- Supply ripple beside the carrier at 40 nA (findings 55 and 64): 3.1 to
+  4.5 % peak to peak of envelope with 50 mV of 19 kHz.
+- The drawn VGA and detector opamp, and drive mode (findings 26 to 30), not
+  built.
 
-loop_limit_cycle at ss_hot (0.12 % in the clean CI run of 2c58d80) and the
-gain-range margin (`make erramp-range` on 1be9c08) are met and have left
-signoff/pending.
+Findings 22, 23 and 31, and the ramp diode's model bin, are closed by section
+11 and have left signoff/pending.

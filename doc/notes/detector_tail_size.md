@@ -1,17 +1,30 @@
-# Tails of the differential detector's opamp
+# Sizes of the differential detector's opamp
 
-**Seen.** With the detector's two tails at W 8 L 8 and its mirror at W 40
-L 20 (for their match), loop read 163.3 mV at 120 nA and tt, over the
-function_tt row's 157.5 mV; with W 4 L 2 tails and a W 32 L 16 mirror a
-scratch run read 154.2 mV.
+**Seen.** The first cut of the differential-difference opamp had W 8 L 8
+tails and a W 40 L 20 mirror: loop read 163.3 mV at 120 nA and tt, over the
+function_tt row's 157.5 mV. With W 16 L 8 tails, a W 32 L 16 mirror and
+W 48 L 1 pairs it read 155.3 mV, but a sign-off run in the work tree (not
+committed) failed the amplitude rows under mismatch: sample 5 of 30 read
+168.5 to 171.8 mV at ss_cold against 165 mV, and mismatch_sigma rose from
+2.52 mV (single-ended detector) to 5.70 mV at tt.
 
-**Cause.** The longer tails carry less current from the same pbias (about
-0.8 against 1.4 uA), and the larger mirror loads the opamp's output and its
-mirror node. The tracking loop's crossover fell to 3.6 kHz and the follower
-charged CH to a smaller part of each peak, so the loop raised the amplitude
-to make it up.
+**Cause.** The longer W 8 L 8 tails carried less current, so CH charged to a
+smaller part of each peak and the loop raised the amplitude. For the spread,
+a run of the 30 seeded samples at tt with hold and the sense nodes saved
+split each sample's amplitude into erramp's balance (hold's mean less vset,
+sigma 1.12 mV) and the detector's (the differential sense peak less hold's
+peak, sigma 1.66 mV); the divider's ratio moved by 0.25 % only. At the
+charging instant both pairs sit 75 mV off balance, where their gm is about a
+third of the balanced gm, so the mirror's and the tails' current errors reach
+hold 3.2 and 1.2 times their threshold errors (DC runs of the opamp alone,
+1 mV put on each gate in turn). Sample 5 drew a high offset in both erramp
+and the detector.
 
-**Fix.** Tails at W 16 L 8 (W/L 2, 128 um2 each, for their match) and the
-mirror at W 32 L 16; Cx trimmed to 49.6 um square for the amplitude at tt.
-loop read 155.3 mV at tt before the trim; detector_phase_margin 88 to 91
-degrees at four corners.
+**Fix.** Larger devices where the sensitivity is largest: pairs W 192 L 1,
+tails W 64 L 8, the mirror W 128 L 16 (1.1 to 1.2 mV of hold sigma at tt and
+ss_cold from the DC runs), erramp's pair W 32 L 16 and its mirror stacks
+twelve W 2 L 15 units (four times the area at the same W/L). Cx was trimmed
+to 47.2 um square for the amplitude at tt (151.2 mV in a scratch run). The 30
+samples at tt then read 146.7 to 158.1 mV at 120 nA, sigma 2.78 mV. The
+larger gates on hold slowed its droop against the loop; see
+doc/notes/hold_droop_overshoot.md.
