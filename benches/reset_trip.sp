@@ -1,6 +1,6 @@
 reset_trip: supply-good trips, hysteresis and current
 * ---------------------------------------------------------------------------
-* reset_trip.sp: supply-good detector on a slow ramp up, down and up
+* reset_trip.sp: supply-good trips on slow ramps up and down
 * ---------------------------------------------------------------------------
 * The bias cell alone, en tied to vdd. vdd ramps from 0 to {vdd} in 5 ms,
 * down to 1.0 V from 6 to 11 ms and up again from 12 to 17 ms, with 10 mV

@@ -1,6 +1,6 @@
 supply_dip: recovery from supply ramps and dips with en tied high
 * ---------------------------------------------------------------------------
-* supply_dip.sp: channel at 120 nA through ramps and dips of vdd
+* supply_dip.sp: channel through supply ramps and dips, en high
 * ---------------------------------------------------------------------------
 * A 1 ms ramp from 0; 100 us at 0 V from 5 ms; 20 us at 1.2 V from 9.2 ms;
 * 100 us at 0 V from 13.3 ms and then a 10 ms ramp. Edges are 10 us.

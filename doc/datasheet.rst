@@ -132,7 +132,7 @@ says which. The model row compares the model with the channel in the same run.
 The drawn generator is signed off on its own. Its row, pwl_law (ipwl in dB
 against ictrl, largest error from its line), reads 1.08 to 1.34 dB over the
 four corners on the extracted block, against at most 1.5 dB (``signoff run
-signoff/pwl_exp.toml`` in the clean CI run of commit 2c58d80, SIGNOFF PASS).
+signoff/pwl_exp.toml`` in the clean CI run of commit 62f23ef, SIGNOFF PASS).
 
 5. Typical performance curves
 =============================
@@ -197,9 +197,11 @@ and no row moves.
 
 The output departs from twice vset by the terms below. The detector's divider
 and droop raise it, and the offsets move it either way. The mismatch bench's
-sigma is that of the clean CI run of commit 2c58d80. The root sum square of
-the block terms, 2.84 mV, lies 13 % above the channel's 2.52 mV, at the edge
-of the spread of a sigma taken from 30 samples (about 13 %).
+sigma is that of the clean CI run of commit 62f23ef. The root sum square of
+the block terms, 2.71 mV, lies 18 % above the channel's 2.29 mV, somewhat
+beyond the spread of a sigma taken from 30 samples (about 13 %); the cause of
+the rest was not traced. The detector's term is its offset in the block run,
+where its inputs come from ideal sources through outamp's load resistors.
 
 .. include:: budget.rst
 

@@ -152,7 +152,7 @@ their figures into files of their own, so that no simulator note can cut them
 (doc/notes/model_gmin_stepping.md). The model's sweeps over 10 to 50 kHz and
 40 to 400 nA at the four corners, its spectra, noise and error budget are in
 doc/model_results.rst and doc/budget.rst, from `make model` on commit
-@@MODEL_COMMIT@@.
+c7e9957 (the cells of 62f23ef).
 
 The drawn generator has its own configuration. `signoff run signoff/pwl_exp.toml`
 in the same run ended at SIGNOFF PASS: DRC in KLayout and Magic, LVS,
