@@ -95,7 +95,7 @@ XMk2  vk    vk    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 XMt   tail  pb    vdd  vdd erramp_pseries7
 
 * transconductor
-* body on the tail: with it at vdd, body effect put a tenth of the supply
+* body on the tail: with it at vdd, body effect put about a fifth of the supply
 * ripple on the tail and, through Cgs, onto hold
 * weak inversion; 512 um2 for 0.37 mV pair offset
 XM1   da    vset  tail tail sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
