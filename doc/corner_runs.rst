@@ -1606,6 +1606,16 @@ drives through the sensor and the TIA's own supply ripple above its dominant
 pole (review finding 64) reach the output larger. This case is not a row; it
 stands in signoff/pending as ripple_beside_carrier.
 
-`make erramp-range`, `make crossings` and `make mismatch-corners` were not run
-on these cells. The detector, erramp's devices and the bias cell changed, so
-their last results (section 15) are not those of the channel as it stands.
+`make crossings` on 117bb6f (the cells of 62f23ef; 06:03 UTC, 428 s wall,
+2955 s CPU) met every row at the six crossings: tia_phase_margin at least
+70.6 deg (ff_hot_1v71), detector_phase_margin at least 88.8 deg, pwl_law at
+most 1.373 dB (ff_hot_rc_high), vga_law_error at most 0.54 dB and its span at
+least 34.3 dB, startup at least 98.4 %, the function row 150.1 to 154.6 mV,
+regulation at most 0.0064 dB, thd_400na at most -39.9 dBc (ss_cold_1v89) and
+thd_40na at most -53.4 dBc.
+
+`make erramp-range` and `make mismatch-corners` were not run on these cells.
+The detector, erramp's devices and the bias cell changed, so their last
+results (section 15 and section 10) are not those of the channel as it
+stands; the loop's gain range is set by the VGA, pwl_exp and the clamp, which
+did not change.
