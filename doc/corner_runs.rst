@@ -1614,8 +1614,18 @@ least 34.3 dB, startup at least 98.4 %, the function row 150.1 to 154.6 mV,
 regulation at most 0.0064 dB, thd_400na at most -39.9 dBc (ss_cold_1v89) and
 thd_40na at most -53.4 dBc.
 
-`make erramp-range` and `make mismatch-corners` were not run on these cells.
-The detector, erramp's devices and the bias cell changed, so their last
-results (section 15 and section 10) are not those of the channel as it
-stands; the loop's gain range is set by the VGA, pwl_exp and the clamp, which
-did not change.
+`make mismatch-corners` on 67e0a17 (the cells of 62f23ef; 06:15 UTC, 823 s
+wall, 5597 s CPU) failed its own settling test in 25 of 60 samples and met
+every other limit. At ff_hot the amplitudes under mismatch read 146.6 to
+154.5 mV, THD at most -42.4 dBc at 400 nA and -54.7 dBc at 40 nA; at ss_hot
+144.7 to 154.7 mV, -43.2 and -55.9 dBc. The envelope moved by more than 1 %
+across a window in 10 samples at ff_hot and 15 at ss_hot, by up to 1.71 and
+1.96 %: the levels of this bench are 2 to 2.5 ms long, and some samples are
+still recovering from the step into them at the end (the same as the CI's
+mismatch bench shows at tt and ss_cold, up to 2.0 %). Its table is
+build/corners_mismatch/mismatch.rst, not committed.
+
+`make erramp-range` was not run on these cells. The loop's gain range is set
+by the VGA, pwl_exp and the clamp, which did not change, but the amplitude
+that the loop holds did, so its last result (section 15) is not that of the
+channel as it stands.
