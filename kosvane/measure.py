@@ -95,16 +95,22 @@ def _check_span(time, start, stop):
                            f"({time[0]:.6g} to {time[-1]:.6g} s)")
 
 
-def cycle_amplitudes(time, value, frequency, start, stop):
-    """Half the peak-to-peak in each whole cycle from start to stop.
-
-    Returns the cycle centres and the amplitudes.
-    """
+def _whole_cycles(time, frequency, start, stop):
+    """Period and number of whole cycles from start to stop, all inside the data."""
     period = 1.0 / frequency
     count = int(math.floor((stop - start) / period + 1e-9))
     if count < 1:
         raise MeasureError(f"window {start:.6g} to {stop:.6g} s holds no whole cycle")
     _check_span(time, start, start + count * period)
+    return period, count
+
+
+def cycle_amplitudes(time, value, frequency, start, stop):
+    """Half the peak-to-peak in each whole cycle from start to stop.
+
+    Returns the cycle centres and the amplitudes.
+    """
+    period, count = _whole_cycles(time, frequency, start, stop)
     centres = []
     amplitudes = []
     for cycle in range(count):
@@ -129,11 +135,7 @@ def carrier_amplitudes(time, value, frequency, start, stop):
     A tone at a whole multiple of the carrier leaves it unchanged, so an added
     supply tone at 100 kHz is not read as an envelope change.
     """
-    period = 1.0 / frequency
-    count = int(math.floor((stop - start) / period + 1e-9))
-    if count < 1:
-        raise MeasureError(f"window {start:.6g} to {stop:.6g} s holds no whole cycle")
-    _check_span(time, start, start + count * period)
+    period, count = _whole_cycles(time, frequency, start, stop)
     amplitudes = []
     for cycle in range(count):
         grid = start + cycle * period + np.arange(SAMPLES_PER_CYCLE) * period / SAMPLES_PER_CYCLE
