@@ -69,7 +69,8 @@ The top cell ``kosvane`` (cells/kosvane.spice) has the pins below, in this order
    * - en
      - input
      - CMOS, high is on
-     - Enable; low turns every current off and empties CH and CL
+     - Enable; low turns off every block but the vcm divider and the supply-good
+       detector, and empties CH and CL
    * - outp, outn
      - output
      - 150 mV peak differential
@@ -216,9 +217,11 @@ falls only at the droop rate of about 30 mV/ms, so the loop sees a small error
 until the held level meets the new peaks. With the droop as a slew the model
 gives 0.60 ms for both steps at tt (model_results.rst, section 3). The noise,
 SNR and jitter figures of the model are estimates from the TIA's .noise through
-the VGA's response; at 40 nA they give 35 to 43 dB of SNR and 42 to 96 ns rms
-of zero-crossing jitter over the four corners. The full sweeps are in
-model_results.rst.
+the VGA's response; at 40 nA they give 40.7 to 46.5 dB of SNR and 26.5 to
+51.7 ns rms of zero-crossing jitter over the four corners (make model on commit
+c7e9957, model_results.rst section 5). They leave out the noise of the VGA and
+outamp, so the channel's SNR is lower and its jitter larger than these
+figures. The full sweeps are in model_results.rst.
 
 7. Application notes
 ====================
@@ -251,15 +254,16 @@ larger of 40 and 400 nA (row power).
 7.4 Enable, reset and recovery
 ------------------------------
 
-While en is low every current is off and CH and CL are held at vss. After en
-rises, reset stays high for about 45 us, so that the coupling capacitors of
-outamp and the detector charge to their running levels, and the loop then
-acquires. reset is also high while vdd is below the supply-good detector's
-trip and while vdd rises faster than about 0.4 V/ms. The detector stays armed
-while running: its trip falls by its hysteresis once vdd is good, and a dip
-below the falling trip raises reset again. The table below gives the trip
-from slow ramps (reset_trip bench, bias cell alone, 10 mV of 10 kHz on the
-ramps).
+While en is low every block but the vcm divider and the supply-good detector
+is off, and CH and CL are held at vss. The ibias pin's diode stays on, so the
+bias source keeps flowing. After en rises, reset stays high for about 45 us,
+so that the coupling capacitors of outamp and the detector charge to their
+running levels, and the loop then acquires. reset is also high while vdd is
+below the supply-good detector's trip and while vdd rises faster than about
+0.4 V/ms. The detector stays armed while running: its trip falls by its
+hysteresis once vdd is good, and a dip below the falling trip raises reset
+again. The table below gives the trip from slow ramps (reset_trip bench, bias
+cell alone, 10 mV of 10 kHz on the ramps).
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +351,7 @@ extracted netlist.
 =============
 
 The items below are not met or not built, and stand in signoff/pending with
-their best figures: THD under mismatch at 400 nA at ss_cold (15 of 30 samples
-above -36 dBc, worst -28.3 dBc, sample 16, in the clean CI run of 62f23ef),
-supply ripple beside the carrier at 40 nA, CI's time, the drawn VGA and
-detector opamp, and drive mode.
+their best figures: THD under mismatch at 400 nA, missed at ss_cold (15 of 30
+samples above -36 dBc, worst -28.3 dBc, sample 16, in the clean CI run of
+62f23ef) and at ff, 1.71 V, -40 C, supply ripple beside the carrier at 40 nA,
+CI's time, the drawn VGA and detector opamp, and drive mode.

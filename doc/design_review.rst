@@ -1012,14 +1012,38 @@ detector's headroom at ss_cold, its stability at the steered point, the trip
 the falling trip, the ramp hold's ratio (108 to 114) and its bins, and the
 quiet vcm's leakage and settling.
 
-12. Open cases
+12. Statements of the documents
+===============================
+
+The table below gives one finding on the documents, read against the
+circuits; its cases were not rerun by the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 66
+     - en low leaves the vcm divider and supply-good detector on; THD at
+       400 nA under mismatch also fails at ff, 1.71 V, -40 C; the model's
+       noise omits the VGA and outamp.
+     - Moderate
+     - Documents narrowed.
+     - None: documents only.
+
+13. Open cases
 ==============
 
 The cases below are open and stand in signoff/pending with their figures.
 
-- THD under mismatch at 400 nA at ss_cold: the quad's pair offsets, scaled by
-  Itail / ipwl of about 24 at 400 nA (findings 39 and 45 to 47); 15 of 30
-  samples above -36 dBc, worst -28.3 dBc, in the clean CI run of 62f23ef. The
+- THD under mismatch at 400 nA, missed at ss_cold and at ff, 1.71 V, -40 C
+  (finding 66): the quad's pair offsets, scaled by Itail / ipwl of about 24
+  at 400 nA (findings 39 and 45 to 47); at ss_cold 15 of 30 samples above
+  -36 dBc, worst -28.3 dBc, in the clean CI run of 62f23ef. The
   VGA prototypes that cut K and HD3 are in doc/notes/vga_quad_divider.md.
 - CI time (finding 56): 43 min 9 s and 297 CPU-minutes against 30 minutes
   and 200 CPU-minutes.

@@ -7,7 +7,8 @@ Every parameter comes from a block run (kosvane.blocks) at one corner; the
 bench resonator's values are the only constants. The loop regulates the cycle
 mean of the detector's held level: at the fixed point that mean equals what
 erramp needs at vset for the control current that the gain chain asks for.
-Noise and jitter come from the TIA's .noise and are estimates.
+Noise and jitter come from the TIA's .noise alone and are estimates; the
+VGA's and outamp's own noise is left out.
 """
 
 import math
@@ -391,7 +392,8 @@ class Channel:
     def output_noise(self, level, frequency, low=1e3, high=1e6):
         """RMS output noise from the TIA's .noise through the gain at that level (estimate).
 
-        The VGA's response shapes the band; outamp's own pole, near 1 MHz, is left out.
+        The VGA's response shapes the band; outamp's own pole, near 1 MHz, and the
+        noise of the VGA and outamp are left out.
         """
         point = self.regulate(level, frequency)
         noise_frequency = np.asarray(self.tia.noise_frequency)

@@ -215,7 +215,9 @@ def report(records, run_name):
             for corner, data in records.items()]
     lines += _table(["corner", "fit error (dB)", "span (dB)", "floor (uA)", "breakpoints 2 to 7 (uA)"], rows)
     lines += ["5. Noise and jitter at 40 nA", "----------------------------", "",
-              "The TIA's .noise, 1 kHz to 1 MHz, through the gain at 40 nA gives these estimates.", ""]
+              "The TIA's .noise, 1 kHz to 1 MHz, through the gain at 40 nA gives these estimates. "
+              "They leave out the noise of the VGA and outamp, so the channel's SNR is lower and its jitter "
+              "larger than these figures.", ""]
     rows = [[corner, f"{data['noise']['rms_uv']:.1f}", f"{data['noise']['snr_db']:.1f}",
              f"{data['noise']['jitter_ns']:.1f}"] for corner, data in records.items()]
     lines += _table(["corner", "output noise (uV rms)", "SNR (dB)", "zero-crossing jitter (ns rms)"], rows)

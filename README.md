@@ -94,7 +94,7 @@ build/signoff/kosvane/spec/table.md, holds every row.
 | loop_limit_cycle | at most 1 % | 0.09 % | tt | schematic, extracted | met |
 | startup | at least 90 % | 98.3 % | ss_cold | schematic, extracted | met |
 | model_agreement | at most 3 % | 0.27 % | ff_hot (0.14 to 0.27 % at the four corners) | model, and schematic, extracted | met |
-| thd_400na_mismatch (own) | at most -36 dBc | -38.5 dBc at tt; -28.3 dBc at ss_cold (sample 16), 15 of 30 samples above | tt, ss_cold samples | schematic, extracted | missed at ss_cold, pending |
+| thd_400na_mismatch (own) | at most -36 dBc | -38.5 dBc at tt; -28.3 dBc at ss_cold (sample 16), 15 of 30 samples above | tt, ss_cold samples | schematic, extracted | missed at ss_cold and at ff, 1.71 V, -40 C, pending |
 | thd_40na_mismatch (own) | at most -36 dBc | -45.6 dBc | ss_cold sample 30 | schematic, extracted | met |
 | amplitude at 400, 120 and 40 nA under mismatch (own) | 135 to 165 mV | 147.3 to 160.5 mV | tt, ss_cold samples | schematic, extracted | met |
 | output_balance (own) | at most 1 % | 0.44 % | tt | schematic | met |
@@ -141,7 +141,7 @@ which also took loop_overshoot at ss_cold from 14.7 to 0.10 % (doc/notes/
 hold_droop_overshoot.md). The ramp diode and the start-up pull-up left the
 model bins that fail ngspice's parameter check at ss; tests/test_bins.py
 checks every geometry of the cells in CI. THD at 400 nA under mismatch at
-ss_cold is still set by the VGA quad's pair offsets.
+ss_cold and at ff, 1.71 V, -40 C is still set by the VGA quad's pair offsets.
 
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
@@ -179,11 +179,12 @@ KLayout from the GDS (`make layout`).
 
 ![pwl_exp layout](doc/pwl_exp_layout.png)
 
-The open items stand in signoff/pending, each with its reason and best
-figure: the row that the run above missed (THD under mismatch at 400 nA at
-ss_cold), CI's time, supply ripple beside the carrier at 40 nA (50 mV of
-19 kHz beats the envelope by 3.1 to 4.5 %, `make ripple-carrier`, not a row),
-and the parts not built yet (the drawn VGA and detector opamp, drive mode).
+The open items stand in signoff/pending, each with its reason and best figure:
+THD under mismatch at 400 nA (missed at ss_cold in the run above, and also
+missed at ff, 1.71 V, -40 C), CI's time, supply ripple beside the carrier at
+40 nA (50 mV of 19 kHz beats the envelope by 3.1 to 4.5 %, `make
+ripple-carrier`, not a row), and the parts not built yet (the drawn VGA and
+detector opamp, drive mode).
 
 ## 3. Use
 
@@ -266,7 +267,7 @@ The top cell `kosvane` (cells/kosvane.spice) has these ports, in this order.
 | iin | input | vcm, 40 to 400 nA pk | Resonator sense electrode, TIA virtual ground |
 | ibias | input | 2 uA into the pin | Bias current, sunk by an NMOS diode |
 | vset | input | 75 mV above vss | Amplitude setpoint; the differential output peak is 2 vset |
-| en | input | CMOS, high is on | Enable; low turns every current off and discharges CH and CL |
+| en | input | CMOS, high is on | Enable; low turns off every block but the vcm divider and the supply-good detector, and discharges CH and CL |
 | outp, outn | output | 150 mV pk diff | Regulated output, 2 pF per side |
 
 ## 6. Files
@@ -320,4 +321,6 @@ the model gives 0.60 ms for both at tt.
 The model's THD at 20 kHz, from the VGA's DC transfer and outamp's odd
 transfer, lies within 1 dB of the thd bench at 40 and 400 nA at tt and
 ss_cold; at ff_hot it reads -58.7 and -54.4 dBc against -58.9 dBc for both on
-transistors. Its noise and jitter are estimates from .noise.
+transistors. Its noise and jitter are estimates from the TIA's .noise alone:
+they leave out the noise of the VGA and outamp, so the channel's SNR is lower
+and its jitter larger than the model's.
