@@ -1045,8 +1045,9 @@ The cases below are open and stand in signoff/pending with their figures.
   at 400 nA (findings 39 and 45 to 47); at ss_cold 15 of 30 samples above
   -36 dBc, worst -28.3 dBc, in the clean CI run of 62f23ef. The
   VGA prototypes that cut K and HD3 are in doc/notes/vga_quad_divider.md.
-- CI time (finding 56): 43 min 9 s and 297 CPU-minutes against 30 minutes
-  and 200 CPU-minutes.
+- CI time (finding 56): 50 min 35 s and 369 CPU-minutes in the clean CI run
+  of 96c0753 (43 min 9 s and 297 in that of 62f23ef), against 30 minutes and
+  200 CPU-minutes.
 - Supply ripple beside the carrier at 40 nA (findings 55 and 64): 3.1 to
   4.5 % peak to peak of envelope with 50 mV of 19 kHz.
 - The drawn VGA and detector opamp, and drive mode (findings 26 to 30), not

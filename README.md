@@ -65,12 +65,13 @@ which turns its odd transfer into a second harmonic, stays near 2 mV sigma.
 ## 2. Results
 
 The table below gives the figures of the clean run of `.ci/run` on commit
-62f23ef (2026-12-24, a fresh clone with an empty HOME and a copy of shared/
+96c0753 (2026-12-24, a fresh clone with an empty HOME and a copy of shared/
 beside it, 8 cores, the machine otherwise idle), over the corners tt (1.80 V,
 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot (ff,
 1.89 V, 105 C, low) and ss_hot (ss, 1.71 V, 105 C, low). `signoff run
 signoff/kosvane.toml` ended at SIGNOFF OPEN, with 48 of 49 spec items and 3
-of 3 faults passed; the missed row stands in signoff/pending.
+of 3 faults passed; the missed row stands in signoff/pending. The clean run
+of 62f23ef, on the same cells and benches, gave the same figures.
 "Schematic, extracted" means the blocks' netlists in cells/ with estimated
 wire loads and pwl_exp extracted from its drawing (Magic, capacitance only);
 "schematic" means a block bench without pwl_exp. The run's own table,
@@ -146,7 +147,7 @@ ss_cold and at ff, 1.71 V, -40 C is still set by the VGA quad's pair offsets.
 The model (kosvane/model.py) is built at each corner from block runs alone and
 compared with the channel in the same run: its regulated amplitude lies within
 0.14 to 0.27 % of the channel's at 40, 120 and 400 nA at the four corners in
-the run of 62f23ef. Its detector reads the differential output through the
+the run of 96c0753. Its detector reads the differential output through the
 measured differential divider of the two input networks. The block runs write
 their figures into files of their own, so that no simulator note can cut them
 (doc/notes/model_gmin_stepping.md). The model's sweeps over 10 to 50 kHz and
@@ -198,49 +199,52 @@ environment from requirements.txt under build/venv, and the GDS of pwl_exp.
 | `make model` | Runs the model's block runs at tt, ss_cold, ff_hot and ss_hot and its mismatch runs at tt (30 samples), and writes doc/model_results.rst and doc/budget.rst: the model's amplitude over 10 to 50 kHz and 40 to 400 nA, spectra, settling, gain law, noise and jitter, and the error budget |
 | `make datasheet` | Writes the plots and tables of doc/datasheet.rst from the runs that `make test` and `make model` leave under build/ |
 
-The clean run of `.ci/run` on commit 62f23ef above took 43 min 9 s on 8
-cores and 297 CPU-minutes (user and system time of the whole run, from
+The clean run of `.ci/run` on commit 96c0753 above took 50 min 35 s on 8
+cores and 369 CPU-minutes (user and system time of the whole run, from
 /usr/bin/time), over CI's aim of 30 minutes and 200 CPU-minutes; the aim
-stands in signoff/pending as ci_time. `make test` took 2589 s of it; the spec
-check of signoff/kosvane.toml 2412 s. The table below gives each bench of
+stands in signoff/pending as ci_time. `make test` took 3035 s of it; the spec
+check of signoff/kosvane.toml 2893 s. The table below gives each bench of
 signoff/kosvane.toml in that run: its runs and the sum of their run times,
 each taken as the span of the file times in its run folder, which for
 single-threaded ngspice runs is close to their CPU time.
 
 | Bench | Runs | Run time, minutes |
 |---|---|---|
-| band | 4 | 30.5 |
+| band | 4 | 23.8 |
 | detector_stability | 4 | 0.0 |
-| drift | 1 | 2.8 |
-| loop | 4 | 11.1 |
-| loop_stability | 4 | 26.1 |
-| mismatch | 60 | 91.5 |
-| model | 4 | 33.7 |
-| outamp_balance | 4 | 0.0 |
-| outamp_dc | 4 | 2.9 |
-| recovery_input | 4 | 7.8 |
-| recovery_up20 | 4 | 7.3 |
-| recovery_up6 | 4 | 17.4 |
-| release_threshold | 34 | 10.3 |
-| reset_trip | 4 | 0.5 |
-| settle | 1 | 3.5 |
-| startup | 4 | 3.0 |
-| supply_dip | 4 | 12.2 |
-| supply_ripple | 4 | 14.3 |
-| thd | 5 | 15.8 |
+| drift | 1 | 4.4 |
+| loop | 4 | 13.0 |
+| loop_stability | 4 | 44.8 |
+| mismatch | 60 | 125.3 |
+| model | 4 | 39.2 |
+| outamp_balance | 4 | 0.1 |
+| outamp_dc | 4 | 2.1 |
+| recovery_input | 4 | 8.5 |
+| recovery_up20 | 4 | 9.0 |
+| recovery_up6 | 4 | 19.2 |
+| release_threshold | 34 | 7.4 |
+| reset_trip | 4 | 0.4 |
+| settle | 1 | 5.9 |
+| startup | 4 | 3.7 |
+| supply_dip | 4 | 14.5 |
+| supply_ripple | 4 | 16.0 |
+| thd | 5 | 26.3 |
 | tia_stability | 4 | 0.0 |
-| vga_law | 4 | 2.6 |
-| all benches | 165 | 293.2 |
+| vga_law | 4 | 2.2 |
+| all benches | 165 | 365.8 |
 
-The two new benches take 26.5 minutes; every other bench ran about 1.5 times
-as long as in the clean run of 2c58d80 (179.5 CPU-minutes). The loop bench
-alone at tt on an idle machine took 194 s on these cells and 156 s on those of
-5f173dc, so about a quarter of the rise is the larger circuit (the
-differential detector, erramp's larger stacks, the supply-good detector and
-vcm's filter) and the rest the machine, which ran the old cells about 1.35
-times as long as in that run. The recovery benches at a 0.5 us step read
-within 6 % of their 0.17 us times at tt in scratch runs and would save about
-16 CPU-minutes; that change is not made yet.
+The clean run of 62f23ef, with the same cells and benches, took 43 min 9 s
+and 297 CPU-minutes (293.2 minutes of benches); the benches do not all move
+together between the two runs (loop_stability 26.1 and 44.8 minutes, band
+30.5 and 23.8), so the machine's speed varies from run to run. In the run of
+62f23ef the benches supply_ripple and supply_dip took 26.5 minutes, and every
+other bench ran about 1.5 times as long as in the clean run of 2c58d80
+(179.5 CPU-minutes). The loop bench alone at tt on an idle machine took 194 s
+on these cells and 156 s on those of 5f173dc, so about a quarter of that rise
+is the larger circuit (the differential detector, erramp's larger stacks, the
+supply-good detector and vcm's filter). The recovery benches at a 0.5 us step
+read within 6 % of their 0.17 us times at tt in scratch runs and would save
+about 16 CPU-minutes; that change is not made yet.
 
 ## 4. Tools
 
