@@ -70,8 +70,9 @@ beside it, 8 cores, the machine otherwise idle), over the corners tt (1.80 V,
 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot (ff,
 1.89 V, 105 C, low) and ss_hot (ss, 1.71 V, 105 C, low). `signoff run
 signoff/kosvane.toml` ended at SIGNOFF OPEN, with 48 of 49 spec items and 3
-of 3 faults passed; the missed row stands in signoff/pending. The clean run
-of 62f23ef, on the same cells and benches, gave the same figures.
+of 3 faults passed; the missed row stands in signoff/pending. Every figure
+of the table equals that of the clean run of 62f23ef, on the same cells and
+benches.
 "Schematic, extracted" means the blocks' netlists in cells/ with estimated
 wire loads and pwl_exp extracted from its drawing (Magic, capacitance only);
 "schematic" means a block bench without pwl_exp. The run's own table,
